@@ -8,7 +8,7 @@ CORNER ?= typ
 corner_name = $(or $(filter typ slow_cold fast_hot,$(CORNER)),$(if $(filter tt,$(CORNER)),typ),$(if $(filter ss,$(CORNER)),slow_cold),$(if $(filter ff,$(CORNER)),fast_hot),$(error unknown CORNER $(CORNER): use typ, slow_cold, fast_hot, tt, ss or ff))
 vdd_at = $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all netlist venv tc mc psrr line startup stab noise idd vref layout lvs pex model datasheet test signoff clean
+.PHONY: all netlist venv tc mc psrr line startup stab noise idd vref layout lvs pex rules model datasheet test signoff clean
 
 all: netlist
 
@@ -35,8 +35,22 @@ tc psrr line startup stab noise idd vref: netlist venv
 mc: netlist venv
 	$(SIGNOFF) sim $(CONFIG) vref --corner typ --schematic --samples 50
 
-layout lvs pex:
-	@echo "make $@: the drawn core is not built yet (signoff/pending, dbg_core layout)"; exit 1
+layout: build/netlist/dbg_core.spice
+	@test -x "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	@mkdir -p build/layout
+	rm -f build/layout/dbg_core_magic.gds build/layout/dbg_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dbg_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/dbg_core_magic.gds || { echo "make layout: Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/dbg_core_magic.gds build/layout/dbg_core.gds
+
+lvs: layout
+	$(SIGNOFF) run signoff/dbg_core.toml --only lvs
+
+pex: layout
+	$(SIGNOFF) extract signoff/dbg_core.toml dbg_core
+
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/dbg_core.gds --top dbg_core
 
 model:
 	@echo "make model: the Python model is not built yet (signoff/pending, model bench)"; exit 1
@@ -44,7 +58,7 @@ model:
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet (signoff/pending, datasheet)"; exit 1
 
-signoff: netlist venv
+signoff: netlist venv layout
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 		$(SIGNOFF) run $$config || exit 1; done
 

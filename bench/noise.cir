@@ -7,7 +7,8 @@ vsupply supply 0 dc {vdd} ac 0
 rsupply supply vdd 10
 cload vref 0 2p
 xdut vdd 0 vref durabandgap
-.nodeset v(xdut.ga)={vdd-0.45} v(xdut.gb)={vdd-0.45}
+.nodeset v(xdut.ga)={vdd-0.44} v(xdut.gb)={vdd-0.44} v(vref)=0.55 v(xdut.casp)={vdd-0.62}
+.nodeset v(xdut.a1)=0.58 v(xdut.a2)=0.58 v(xdut.b1)=0.63 v(xdut.b2)=0.63
 
 .control
 op

@@ -18,7 +18,8 @@ iprobea 0 outa dc 0 ac {probe_ia}
 vprobeb outb gb dc 0 ac {probe_vb}
 iprobeb 0 outb dc 0 ac {probe_ib}
 .param probe_va=0 probe_ia=0 probe_vb=0 probe_ib=0
-.nodeset v(ga)={vdd-0.45} v(gb)={vdd-0.45}
+.nodeset v(ga)={vdd-0.44} v(gb)={vdd-0.44} v(vref)=0.55 v(casp)={vdd-0.62}
+.nodeset v(a1)=0.58 v(a2)=0.58 v(b1)=0.63 v(b2)=0.63
 
 .control
 op

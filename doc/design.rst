@@ -3,8 +3,8 @@ durabandgap design
 
 durabandgap makes 550 mV from two current-mode bandgap cores. Each core holds
 its two branch nodes equal with a two-stage amplifier that drives the gates of
-a cascoded PMOS mirror. Branch 1 has N1 = 24 npn13G2 instances and R1 to
-ground, branch 2 has R0 in series with 8 N1 = 192 instances and R1 to ground.
+a cascoded PMOS mirror. Branch 1 has N1 = 32 npn13G2 instances and R1 to
+ground, branch 2 has R0 in series with 8 N1 = 256 instances and R1 to ground.
 The branch current is
 
 .. math::
@@ -12,23 +12,39 @@ The branch current is
    I = \frac{V_{BE1}(T)}{R_1} + \frac{N_F V_T \ln 8}{R_0},
    \qquad V = R_1 I = V_{BE1}(T) + \frac{R_1}{R_0} N_F V_T \ln 8 .
 
-Every resistor is an rppd unit of w = 1 um and l = 200 um (52 kOhm) or a piece
-of one, so V depends on ratios of like resistors only. R0A and R0B are trimmed
-in length so that VREF has zero slope near the middle of the range.
+Every resistor is an rppd unit of w = 1 um and l = 200 um (51.5 kOhm) or a
+piece of one, so V depends on ratios of like resistors only. R1 is seven units
+in both cores. R0A and R0B are set in length so that each core's V has zero
+slope at 42 C, the middle of the range, which leaves each V with a concave bow
+of 1.6 mV (core A) and 2.5 mV (core B).
 
 Core A's junctions carry the PTAT current ΔVBE/R0A alone. Core B's junctions
-also take a copy of core A's current (one mirror unit into each junction node),
-so they carry mostly a flat current and their Vbe bows more. The output sources
-I_A into VREF and sinks 3/4 of I_B from it through a cascoded NMOS mirror, and
-R_out carries the difference,
+also take three units of core A's current into each junction node, so they
+carry mostly a flat current and core B bows more. The output sources a = 2
+units of I_A into VREF and sinks b = 5/4 units of I_B from it through an NMOS
+mirror, and R_out carries the difference,
 
 .. math::
 
-   V_{REF} = \frac{R_{out}}{R_1}\left(V_A - \tfrac{3}{4} V_B\right) .
+   V_{REF} = \frac{R_{out}}{R_1}\left(a V_A - b V_B\right) .
 
-With R1B = R1A, the 3/4 ratio cancels the two bows. In the first cut core A's
-bow coefficient is -5.0e-7 V/K² and core B's is -6.7e-7 V/K², so
-3/4 of B's almost equals A's.
+The ratio b/a = 5/8 cancels the two bows. Core A carries G_A = a I_A R_out /
+VREF, about 2.8 times the output, so a relative error in a, I_A or R_out/R1
+moves VREF by that factor. ``bench/design/core_tc.cir`` with the ``fit`` post
+of ``bench/design/figures.py`` gives R0A and R0B for zero slope and the ratio
+that cancels the bows from one temperature sweep (Design runs).
+
+Junction leakage
+----------------
+
+Each npn13G2 instance leaks from its collector to the substrate, 85 pA for one
+instance at 125 C and 0.5 pA at 27 C. Q2's array leaks eight times what Q1's
+does from the same current, which lifts ΔVBE above 100 C. With leak fractions
+ε1 and ε2 at the two junction nodes and k = R1/R0, V moves by
+V_T (k (ε2 - ε1) - ε1), which is zero for ε1 = ε2 k/(k + 1). Each Q1 node
+therefore carries 36 off npn13G2 instances of Nx = 10 (collector on the node,
+base and emitter on VSS), whose leakage at 125 C equals 8 N1 k/(k + 1) - N1
+single instances.
 
 Blocks
 ------
@@ -43,26 +59,28 @@ Blocks
      - spice/durabandgap.spice
      - the top level, ports VDD VSS VREF
    * - dbg_core
-     - xschem/src/dbg_core.py
-     - both junction arrays (432 instances), the rppd ladders R0A, R1A (7 units, twice), R0B,
-       R1B (7 units, twice) and R_out (15 units and a 32 um piece), the PMOS mirror units with
-       their cascodes, and the cascoded NMOS sink
+     - xschem/src/dbg_core.py, layout/dbg_core.tcl
+     - both junction arrays with their leak dummies (724 instances), the rppd ladders R1A and
+       R1B (7 units each, twice), R0A, R0B and R_out (5 units and a 30 um piece), the PMOS
+       mirror units with their cascodes, and the NMOS sink
    * - dbg_amp (two)
      - xschem/src/dbg_amp.py
-     - NMOS input pair (W 20 um, L 10 um), PMOS mirror load, PMOS common-source second stage
-       from VDD, 10 pF cmim Miller capacitor with an rppd nulling resistor
+     - NMOS input pair (W 40 um, L 20 um), PMOS mirror load, PMOS common-source second stage
+       from VDD with a cascoded NMOS sink, 10 pF cmim Miller capacitor with an rppd nulling
+       resistor
    * - dbg_startup (two)
      - xschem/src/dbg_startup.py
      - senses its gate line through a 1/8 copy into an rppd, and pulls the gate line low
        until the copy passes an NMOS threshold
    * - dbg_bias
      - xschem/src/dbg_bias.py
-     - quarter-unit copies of core A for CASP, CASN and both amplifier tails; amplifier A's
-       copy takes its gate through a 2 MOhm, 10 pF low-pass
+     - the CASP stack that follows VDD, the CASN replica, and the degenerated bias copies of
+       core A for both amplifiers, amplifier A's through a 2 MOhm, 10 pF low-pass
 
 The leaf schematics are typed out by ``xschem/draw.py`` from the device tables
 in ``xschem/src``, where each size has its reason beside the device, and
-``make netlist`` writes them to ``build/netlist`` with xschem.
+``make netlist`` writes them to ``build/netlist`` with xschem. The core is
+drawn by ``layout/dbg_core.tcl`` in Magic (``make layout``).
 
 .. list-table:: Internal nets of the top level
    :header-rows: 1
@@ -74,32 +92,53 @@ in ``xschem/src``, where each size has its reason beside the device, and
    * - A1, A2, B1, B2
      - branch nodes, the amplifier inputs (INP = A2, INN = A1)
    * - CASP
-     - PMOS cascode gate, about 0.35 V, a quarter copy of I_A into nine ladder units
+     - PMOS cascode gate, VDD less a diode and an rppd drop, so the mirror drains sit at
+       VDD - V_M with V_M near 0.18 V
    * - CASN
-     - NMOS cascode gate, set by a cascode replica over an rppd so that the sink drains sit near 0.2 V
+     - NMOS cascode gate, a replica of the sink's cascode and unit, so the sink's output
+       drain follows its input
    * - IBA, IBB
-     - amplifier bias currents, a quarter of a mirror unit each
+     - amplifier bias currents, from degenerated copies of core A
 
-Headroom
---------
+Mirrors and supply rejection
+----------------------------
 
-Every PMOS mirror device sits behind a cascode, so all mirror drains are held
-at one voltage V_DP = CASP + Vsg. V_DP is about 0.84 V at -40 C and 0.78 V at
-125 C at typ, above every node that a copy feeds (the branch nodes at Vbe,
-0.69 V at -40 C and 0.42 V at 125 C, VREF and the sink's input). CASP is a
-ratio of ladder resistors times a copy of I_A, so a CASP that rises shuts no
-branch, and CASP starts at ground at power-up. All MOS devices are split into
-fingers of at most 10 um.
+Every PMOS mirror device sits behind a cascode, and CASP is made from VDD by a
+diode-connected PMOS at four times a cascode finger's density and a 500 um
+rppd, fed by an NMOS sink. The mirror devices therefore keep a fixed
+source-drain voltage V_M whatever the supply, and only the cascodes see the
+supply. V_M is 0.15 to 0.19 V over the corners, and the cascodes keep at least
+0.1 V above the highest node a copy feeds (B1, 0.74 V at -40 C) at 1.08 V.
+
+The gate lines follow VDD through the amplifiers' PMOS second stages. Two
+details set how well. The second stage's NMOS sink is cascoded, because its
+output conductance against the full supply ripple moved the gate line by
+-43 dB. The rppd resistors on VDD-referenced nodes (RF, RSA, RSB, RSH) sit over
+an NWell at VDD, because the body capacitance of RF to the substrate pulled
+amplifier A's filtered bias towards ground and cost 20 dB of rejection.
+
+The NMOS sink runs its input device as a plain diode and cascodes only the
+output. CASN is a stack of the cascode and the unit as replicas at their own
+current density, so the output drain ns sits at the input's gate voltage at
+every temperature. A wide-swing input cascode was tried and ran out of room
+when hot (Design notes).
 
 Loops and start-up
 ------------------
 
-Amplifier B is biased from core A, so it runs while core B is off. Amplifier A
-is biased from core A as well, through an 8 kHz low-pass, because its second
-stage sinks a current that follows its own output. Each start-up pulls its own
-gate line low until its sense copy passes a threshold set near 0.65 of the
-running current at -40 C. The threshold falls with temperature together with
-the NMOS threshold, while the junctions conduct at lower voltages when hot.
+Both amplifiers are biased from core A, so amplifier B runs while core B is
+off. Each bias copy has 200 kOhm in its source, which caps the bias near 3 uA.
+Without that cap the amplifiers' sinks, which follow GA, held a second state
+at 850 uA. Amplifier A's copy takes its gate through an 8 kHz low-pass,
+because its second-stage sink would otherwise follow its own output near the
+loop's crossover. The injection copies are drawn at L = 2.33 um rather than
+7 um, which takes two thirds of their gate area off GA and brings loop A's
+phase margin from 42 to 50 degrees.
+
+Each start-up pulls its own gate line low until its sense copy passes a
+threshold near 0.65 of the running current at -40 C. This start-up is the
+first cut's and is too slow for the specification's settling rows (Design
+notes).
 
 Benches
 -------
@@ -111,7 +150,8 @@ Benches
      - analysis
      - figures
    * - bench/tc.cir
-     - two DC temperature sweeps from 25 C, to 125 and to -40 C
+     - two DC temperature sweeps from 25 C, to 125 and to -40 C, from nodesets on the gate
+       lines, CASP, the branch nodes and VREF
      - tc_ppm (box method), VREF at 25 C
    * - bench/vref.cir (benches vref and idd)
      - 10 us supply ramp, VREF and the supply current averaged from 250 to 300 us
@@ -124,7 +164,7 @@ Benches
      - psrr_db at 10 kHz
    * - bench/startup.cir
      - supply ramp from 0 to the corner's supply in tramp
-     - vref_mv, settle_us, enter_us, each start-up's release
+     - vref_mv, settle_us, enter_us, vref_peak_mv, each start-up's release
    * - bench/stab.cir
      - loop gain at each amplifier output by voltage and current injection
      - pm_a_deg, pm_b_deg, the crossover and the loop gain at 10 kHz
@@ -132,7 +172,7 @@ Benches
      - .noise at VREF, 10 Hz to 100 kHz
      - noise_uvrms
 
-Every bench feeds the supply through 10 Ohm (the tc and stab benches drive it
-directly) and loads VREF with 2 pF. The settling time counts from t = 0 to the
-last exit from a 1 % band around the final VREF, and no settling time is given
-unless the final VREF lies within 528 to 572 mV.
+The benches with a supply ramp feed the supply through 10 Ohm, and every bench
+loads VREF with 2 pF. The settling time counts from t = 0 to the last exit from
+a 1 % band around the final VREF, and no settling time is given unless the
+final VREF lies within 528 to 572 mV.

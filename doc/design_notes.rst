@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was brought up, with its
-cause and the fix now in the schematics. The runs named are ``signoff sim`` on
+Each note records a failure met while the first and second cuts were brought
+up, with its cause and the fix now in the schematics. The runs named are ``signoff sim`` on
 ``signoff/durabandgap.toml`` with ``--schematic`` unless a note says otherwise.
 Prototype runs made by hand in ngspice before the benches existed are called
 design runs and were not kept as benches.
@@ -115,6 +115,106 @@ A 400 us supply ramp from 1.08 to 1.32 V gave 4.9 and 6.5 mV peak to peak at
 typ, almost all of it the loops' response to the ramp's slope. The line bench
 now steps the supply by 60 mV and averages VREF once it has settled at each
 step (0.28 and 0.14 mV at -40 and 125 C at typ).
+
+Second cut
+----------
+
+The notes below were met while the second cut was brought up. Runs called
+design runs were made by hand in ngspice on scratch copies of the netlists and
+were not kept as benches; the figures they gave are typ unless named.
+
+Cascode gate that starved the mirrors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CASP was first made from VDD by a diode of the cascodes' own density and an
+rppd drop carrying a quarter copy of I_A. At low current both terms shrink, so
+V_M fell towards zero, the mirror devices went into triode, and the start-up,
+whose sense copy has no cascode, saw a running core while the branches were
+starved (design run, VREF near 50 mV after 300 us). The diode is now at four
+times a cascode finger's density, so V_M keeps n V_T ln 4 of its own at any
+current and sits at 0.15 to 0.19 V when running.
+
+A second state at high current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With CASP following VDD an operating point from a high starting guess held
+both gate lines near 0.26 V, VREF at 1.07 V and 850 uA of supply current
+(design run, typ). With ideal amplifier bias sources the same guess gave the
+running state, so the amplifiers' sinks, biased by copies of GA, held the
+latch. Each bias copy now has 200 kOhm of rppd in its source, which caps it
+near 3 uA, and the same guess returns the running state.
+
+NMOS sink out of saturation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut's sink (W 8 um, L 28 um, cascoded on both sides) sat in triode
+with 0.17 V across a device that needed 0.24 V, and b drifted by 0.4 % over
+temperature, which alone gave -34 uV/K at VREF (design run, typ). A wide-swing
+input cascode cannot work here, because the kit's low threshold leaves the
+input's gate voltage below the sum of both saturation voltages when hot
+(MNC1 had 37 mV against 188 mV needed at 125 C). The input is now a plain
+diode, only the output is cascoded, and CASN is a replica stack at the sink's
+current density, so b holds within 0.08 % from -40 to 125 C (design run, typ). A replica at 80 %
+of the sink's density left ns 26 mV below nin at fast_hot and 125 C, which
+lifted VREF by 3 mV at the hot end, so the replica sizes follow the sink's
+density.
+
+Shorted leak dummies broke the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Leak dummies with collector, base and emitter all on the Q1 node leak through
+their substrate junction alone, as the architecture proposes, but the DC
+operating point of the whole circuit then failed in gmin and source stepping,
+with or without self-heating, and 150 such dummies of Nx = 1 made the settling
+transient take 4 minutes. The dummies are now off transistors (collector on the
+node, base and emitter on VSS) of Nx = 10. Their collector-base junction adds
+5.6 % to the leakage at 125 C and 13 % at 105 C, which the count (36 per core
+against 38) absorbs at 125 C.
+
+Supply rejection set by the second stage's sink
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With CASP following VDD the rejection at 10 kHz was still 17.5 dB. An ideal
+CASP did not change it, and the gate lines moved -41 dB against VDD. The
+second stage's sink sees the whole supply ripple on its drain, and its output
+conductance set that. Cascoding the sink brought the rejection to 23 dB with
+the real bias and to 49 dB with ideal bias sources (design runs, typ). The rest
+came from RF, whose body capacitance to the substrate tied amplifier A's
+filtered bias gate partly to ground (gf moved -36 dB against VDD). With RF and
+the other VDD-referenced resistors over an NWell at VDD the rejection is
+43 dB at typ.
+
+Loop A's phase margin
+~~~~~~~~~~~~~~~~~~~~~
+
+With the larger input pairs loop A had 42 degrees at all three corners,
+because its gate line carries about three times loop B's gate area. A longer
+filter (RF doubled) lowered the margin to 40.6 degrees, and a 514 kOhm
+degeneration raised it to 51 degrees but cut the loop gain at 10 kHz from 15.7
+to 9.5 dB (design runs, typ). The injection copies were drawn at the units'
+L = 7 um only for their ratio, which needs no precision, so they are now
+W = 40 um at L = 2.33 um. That gave 50 degrees with the loop gain and the
+rejection unchanged.
+
+Start-up, attempt 4
+~~~~~~~~~~~~~~~~~~~
+
+A new start-up was tried with a firm kick (a detector of L = 4 um driving two
+inverters, a strong pull-up switched in while kicking), a hold block that
+clamped VREF to VSS until a timer ran out after both kicks let go, and a
+transmission gate across RF while held. The kick then engaged near 0.7 V of
+supply at all three corners, against about 1 V before, and the first cut's
+detector was found to leak 55 nA at fast_hot and 125 C, which is why its kick
+never engaged when hot. With RF bypassed both loops ran away after the kick:
+both amplifiers held their gate lines low with A2 and B2 near 0.95 V, whose
+common mode lifted each tail so that the second stage could not beat its sink,
+whose bias follows GA through the bypass. The cycle repeated until ngspice
+stopped with a time step too small (startup bench, 10 us ramp, 1.08 V: typ at
+59 us, slow_cold at 138 us, fast_hot at 26 us, VREF peaks 881 to 967 mV).
+Without the bypass the cores settled in about 60 us at fast_hot (design run),
+but that run's hold never ended because of reset leakage. The attempt was
+reverted and the first cut's start-up stands. The next attempt needs amplifier
+sinks whose bias cannot follow GA during start-up.
 
 Misses recorded
 ---------------

@@ -164,3 +164,54 @@ and the run or test that covers it.
        within 528 to 572 mV at all of them, and the line and 1 ms misses at the cold crossings
        are listed in signoff/pending.
      - The crossing design runs (Design runs, section Start-up and line at the crossings).
+
+.. list-table:: Cases of the second round, on the first cut and the revised plan
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - PSRR was 12.7 dB at 10 kHz. CASP was ground-referenced, so each mirror device took the
+       whole supply ripple on its source-drain voltage near the edge of saturation.
+     - high
+     - CASP follows VDD (a diode and an rppd drop from VDD, fed by an NMOS sink), so every
+       mirror device keeps a fixed V_M. That alone left 17.5 dB. The amplifiers' second-stage
+       sinks are now cascoded and the rppd resistors on VDD-referenced nodes sit over an NWell
+       at VDD (Design notes).
+     - ``make psrr`` at the three corners.
+   * - Two cores bowed more than one (2.57 against 1.75 mV after the best line at typ), because
+       the Q2 array's collector leakage lifts ΔVBE above 100 °C.
+     - high
+     - 36 off npn13G2 instances of Nx = 10 on each Q1 node give that node k/(k + 1) of the Q2
+       node's leakage at 125 °C. R0A, R0B and b/a come from a fit of both cores' V(T).
+     - The ``core_fit`` and ``cores`` design runs and the tc bench at the three corners.
+   * - Sigma/mean was 3.99 % with 24 mV of VREF per mV at amplifier A.
+     - high
+     - Three units of injection lower x_B, so b/a = 5/8 cancels the bows and G_A is about 2.8.
+       N1 is 32, the input pairs are 800 µm² and the sink units 1280 µm².
+     - ``make mc`` (50 fixed seeds at typ).
+   * - Start-up took 120 to 180 µs, and VREF peaked near 1 V.
+     - high
+     - Open. The first cut's start-up stands after a fourth attempt with a hold and a filter
+       bypass ran away (Design notes). Listed in signoff/pending.
+     - ``make startup`` at the three corners, both ramps.
+   * - Line missed 3 mV at three cold crossings, in the step at 1.08 V.
+     - medium
+     - CASP follows VDD, so the supply reaches only the cascodes. The crossings are not rerun
+       yet, and the case stays listed.
+     - The crossing design runs (not rerun for the second cut).
+   * - The sigma budget could not close at G_A ≈ 4 (reviewer's finding 6).
+     - high
+     - G_A is about 2.8 with I_inj = 3 I_A, at 48 µA of supply current.
+     - ``make mc``.
+   * - Equal leakage over-corrects (reviewer's finding 7).
+     - medium
+     - The dummies' count follows ε1 = ε2 k/(k + 1), not equal leakage.
+     - The tc bench at fast_hot, where the leakage is largest.
+   * - VREF overshoots at power-up whatever the order of the cores (reviewer's finding 8).
+     - high
+     - Open. A clamp released a fixed time after both start-ups let go was built and failed
+       through the filter bypass (Design notes). Listed in signoff/pending.
+     - ``make startup``, whose measurement now prints vref_peak_mv.

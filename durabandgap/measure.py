@@ -201,6 +201,7 @@ def settling(path, node, ramp, low, high, band, tail):
         "vref_mv": final * 1e3,
         "enter_us": enter * 1e6,
         "ramp_end_us": ramp * 1e6,
+        "vref_peak_mv": values.max() * 1e3,
     }
 
 

@@ -182,7 +182,7 @@ def test_psrr_outside_sweep_fails(runs, frequency):
 
 def test_settle_ringing(runs):
     values = figures(measure("settle", runs / "settle.raw", "--node", "v(vref)", *SETTLE))
-    assert list(values) == ["settle_us", "vref_mv", "enter_us", "ramp_end_us"]
+    assert list(values) == ["settle_us", "vref_mv", "enter_us", "ramp_end_us", "vref_peak_mv"]
 
     # last exit: 0.56 at 19 us falling to 0.551 at 21 us through 0.551 * 1.01
     last_exit = 19 + 2 * (0.56 - 0.55651) / (0.56 - 0.551)
@@ -197,7 +197,7 @@ def test_settle_ringing(runs):
 def test_settle_never_outside(runs):
     values = figures(measure("settle", runs / "settle.raw", "--node", "v(flat)", *SETTLE))
     assert values == {"settle_us": 0, "vref_mv": pytest.approx(550),
-                      "enter_us": 0, "ramp_end_us": 10}
+                      "enter_us": 0, "ramp_end_us": 10, "vref_peak_mv": pytest.approx(550)}
 
 
 def test_settle_final_value_is_time_weighted(runs):
@@ -223,6 +223,42 @@ def test_settle_excursion_in_tail_fails(runs):
     assert result.returncode != 0
     assert "settle_us" not in result.stdout
     assert "not settled" in result.stderr
+
+
+def test_settle_peak_of_the_overshoot(runs):
+    values = figures(measure("settle", runs / "settle.raw", "--node", "v(vref)", *SETTLE))
+    assert values["vref_peak_mv"] == pytest.approx(600, abs=1e-3)
+
+
+@pytest.mark.parametrize("node", ["v(early)", "v(late)"])
+def test_settle_peak_in_either_order(runs, node):
+    values = figures(measure("settle", runs / "settle.raw", "--node", node, *SETTLE))
+    assert values["vref_peak_mv"] == pytest.approx(590, abs=1e-3)
+    assert values["vref_mv"] == pytest.approx(551, abs=1e-3)
+
+
+def test_settle_peak_missing_raw_fails(tmp_path):
+    result = measure("settle", tmp_path / "absent.raw", "--node", "v(vref)", *SETTLE)
+    assert_failed(result)
+    assert "no such raw file" in result.stderr
+
+
+@pytest.mark.parametrize("content", [
+    np.random.default_rng(11).bytes(4096),
+    b"Title: cut\nDate: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Poi",
+    b"",
+], ids=["random", "cut_header", "empty"])
+def test_settle_peak_garbled_raw_fails(tmp_path, content):
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(content)
+    assert_failed(measure("settle", path, "--node", "v(vref)", *SETTLE))
+
+
+def test_settle_peak_truncated_raw_fails(runs, tmp_path):
+    data = (runs / "settle.raw").read_bytes()
+    path = tmp_path / "truncated.raw"
+    path.write_bytes(data[: len(data) * 2 // 3])
+    assert_failed(measure("settle", path, "--node", "v(late)", *SETTLE))
 
 
 def test_settle_run_too_short_fails(runs):

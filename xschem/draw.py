@@ -61,8 +61,8 @@ class Block:
         props = dict(model="sg13_lv_pmos", spiceprefix="X", w=um(w), l=um(l), ng=ng, m=1)
         self._add("sg13_lv_pmos", name, dict(D=d, G=g, S=s, B=b), props, note)
 
-    def npn(self, name, c, b, e, s="VSS", note=""):
-        props = dict(model="npn13G2", spiceprefix="X", Nx=1)
+    def npn(self, name, c, b, e, s="VSS", nx=1, note=""):
+        props = dict(model="npn13G2", spiceprefix="X", Nx=nx)
         self._add("npn13G2", name, dict(C=c, B=b, E=e, S=s), props, note)
 
     def rppd(self, name, p, m, w, l, body="VSS", note=""):

@@ -10,8 +10,11 @@ SCHEMATICS = Path(__file__).resolve().parents[2] / "xschem"
 sys.path[:0] = [str(SCHEMATICS), str(SCHEMATICS / "src")]
 import dbg_core  # noqa: E402
 
-R1_OVER_R0A = dbg_core.R1A_UNITS * dbg_core.UNIT["l"] / dbg_core.R0A_LENGTH
-R1_OVER_R0B = dbg_core.R1B_UNITS * dbg_core.UNIT["l"] / dbg_core.R0B_LENGTH
+R1_LENGTH = dbg_core.R1_UNITS * dbg_core.UNIT["l"]
+R1_OVER_R0A = R1_LENGTH / dbg_core.R0A_LENGTH
+R1_OVER_R0B = R1_LENGTH / dbg_core.R0B_LENGTH
+# b/a as drawn: 5 fingers of the b copy against 8 of the a copy
+RATIO_DRAWN = 5 / 8
 
 CASCODES = {"ca1": ("dpa1", "a1"), "ca2": ("dpa2", "a2"), "cb1": ("dpb1", "b1"),
             "cb2": ("dpb2", "b2"), "ci1": ("dpi1", "b1"), "ci2": ("dpi2", "qb2"),
@@ -70,6 +73,33 @@ def cores(folder):
     }
 
 
+def fit(folder):
+    """R0A and R0B for zero slope of each core at 42 C, then the ratio b/a that cancels the bows."""
+    names = ["v(xdut.a2)", "v(xdut.xcore.qa2)", "v(xdut.b2)", "v(xdut.xcore.qb2)"]
+    temperature, v = both_sweeps(folder, "core_tc", names)
+    vbe_a, dvbe_a = v["v(xdut.a2)"], v["v(xdut.a2)"] - v["v(xdut.xcore.qa2)"]
+    vbe_b, dvbe_b = v["v(xdut.b2)"], v["v(xdut.b2)"] - v["v(xdut.xcore.qb2)"]
+
+    # V = Vbe1 + k dVbe, flat at 42 C
+    k_a = -slope_uv_per_k(temperature, vbe_a, 42) / slope_uv_per_k(temperature, dvbe_a, 42)
+    k_b = -slope_uv_per_k(temperature, vbe_b, 42) / slope_uv_per_k(temperature, dvbe_b, 42)
+    core_a, core_b = vbe_a + k_a * dvbe_a, vbe_b + k_b * dvbe_b
+
+    # VREF follows core_a - c core_b; the box TC does not depend on the scale
+    ratios = np.linspace(0.5, 0.8, 301)
+    box = [np.ptp(core_a - c * core_b) / np.mean(core_a - c * core_b) / np.ptp(temperature) * 1e6 for c in ratios]
+    best = ratios[int(np.argmin(box))]
+    drawn = core_a - RATIO_DRAWN * core_b
+    return {
+        "r0a_zero_slope_um": R1_LENGTH / k_a,
+        "r0b_zero_slope_um": R1_LENGTH / k_b,
+        "ratio_best": best,
+        "box_best_ppm": min(box),
+        "box_drawn_ppm": np.ptp(drawn) / np.mean(drawn) / np.ptp(temperature) * 1e6,
+        "gain_a_drawn": np.mean(core_a) / np.mean(drawn),
+    }
+
+
 def headroom(folder):
     nodes = ["vdd", "vref", "a1", "a2", "b1", "b2", "qb2", "nin"] + COPIES_A + COPIES_B
     names = [f"v({node})" if node in ("vdd", "vref") else
@@ -112,4 +142,4 @@ def headroom(folder):
 
 if __name__ == "__main__":
     command, folder = sys.argv[1], Path(sys.argv[2])
-    emit({"cores": cores, "headroom": headroom}[command](folder))
+    emit({"cores": cores, "fit": fit, "headroom": headroom}[command](folder))

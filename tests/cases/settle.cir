@@ -7,6 +7,10 @@ vstuck stuck 0 pwl(0 0 10u 0.6 200u 0.6)
 vglitch glitch 0 pwl(0 0 10u 0.551 170u 0.551 172u 0.57 174u 0.551 200u 0.551)
 * step sits inside the band and steps up within the last 50 us
 vstep step 0 pwl(0 0 10u 0.55 190u 0.55 191u 0.556 200u 0.556)
+* early peaks at 590 mV first, then at 565 mV
+vearly early 0 pwl(0 0 10u 0.59 12u 0.54 14u 0.565 16u 0.551 200u 0.551)
+* late peaks at 565 mV first, then at 590 mV
+vlate late 0 pwl(0 0 10u 0.565 12u 0.54 14u 0.59 16u 0.551 200u 0.551)
 * flat never leaves the band
 vflat flat 0 dc 0.55
 .tran 0.1u 200u
