@@ -29,8 +29,8 @@ build/venv/.done: requirements.txt
 	build/venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-tc psrr line startup stab noise idd vref: netlist venv
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(corner_name) --schematic $(vdd_at)
+tc psrr line startup stab noise idd vref: netlist venv layout
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(corner_name) $(vdd_at)
 
 mc: netlist venv
 	$(SIGNOFF) sim $(CONFIG) vref --corner typ --schematic --samples 50

@@ -176,3 +176,43 @@ The benches with a supply ramp feed the supply through 10 Ohm, and every bench
 loads VREF with 2 pF. The settling time counts from t = 0 to the last exit from
 a 1 % band around the final VREF, and no settling time is given unless the
 final VREF lies within 528 to 572 mV.
+
+Layout
+------
+
+``layout/dbg_core.tcl`` draws the core in Magic from the kit's npn13G2 cell in
+``sg13g2_pr.gds``, the kit's npn13G2 PCell with Nx = 10 for the leak dummies
+(``layout/npn_pcell.py``), and Magic's own MOS and rppd devices.
+``layout/extblock.py`` adds the EXTBlock layer over every rppd body, which
+Magic does not write. The core measures 538 by 372 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - arrangement
+   * - junctions
+     - 24 by 24 instances point-symmetric about one centre, each core's Q1 units spread
+       through its Q2 units and both cores interleaved, with a ring of dummies at VSS. The leak
+       dummies stand in two bands of 6 by 6 below and above the array, the upper band the lower
+       one turned about the centre, so each core's leak has the array's centroid.
+   * - PMOS mirror
+     - one mirror-symmetric row of 10/7 fingers over 10/4 cascode fingers with a dummy at each
+       end, in one NWell with VDD taps above and below. The short injection fingers stand in
+       their own group, dummy I1 I2 I1 I2 I2 I1 I2 I1 dummy.
+   * - NMOS sink
+     - dummy, MN1, MN2, MN2 and MNC, MN1, then the same mirrored, so each device's centroid
+       sits in the middle
+   * - rppd
+     - the ladders' units interdigitated in one row between dummies; R0A, R0B and the tail of
+       R_out in a short group with a dummy as long as the longest
+
+Every block's buses run to a channel of Metal4 tracks at the left, where the
+port labels sit on metal. ``layout/rules.py`` measures two kit rules on the
+drawn core: every N+ area outside an NWell lies within 20 um of a substrate tie
+(LU.b), and the space beside a wide line over a run above 1 um is at least
+0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um where width and run pass
+10 um, and 5 um on TopMetal2. The picture ``doc/dbg_core_layout.png`` is drawn
+from the GDS by ``doc/dbg_core_layout.py``.
+
+.. image:: dbg_core_layout.png

@@ -246,8 +246,27 @@ Misses recorded
    * - tc_box
      - 1, trimmed at typ (23.0 ppm/C)
      - 45.0 ppm/C at slow_cold, 25.4 ppm/C at fast_hot
+   * - vref_sigma
+     - 2, second cut (N1 = 32, G_A near 2.8, larger pairs and sink)
+     - met, see the README's results
+   * - psrr
+     - 3, second cut (CASP follows VDD, cascoded second-stage sinks, VDD-side rppd over NWell)
+     - met, see the README's results
+   * - tc_box
+     - 2, second cut (leak dummies, zero-slope cores, b/a = 5/8)
+     - met, see the README's results
+   * - startup_10us
+     - 4, firm kick, VREF hold and filter bypass (Second cut, Start-up, attempt 4)
+     - aborted by runaway at all three corners, reverted
+   * - startup_10us
+     - 5, first cut's start-up with its detector at L = 4 um and a 0.6 uA pull-up
+     - 122 us at typ, 75 us at fast_hot, VREF stuck at 776 mV at slow_cold, reverted
+   * - line
+     - second cut with the first cut's start-up
+     - missed at fast_hot and -40 C, because the core has not started when the first step at
+       1.08 V is averaged
 
-PSRR at 10 kHz is set by the loops' gain there (about 20 dB, from the stab
-bench) against an open-loop path of about +15 dB from VDD to VREF above the
-loops' crossover. Meeting 35 dB needs either about 25 dB more loop gain at
-10 kHz or a gate line that follows VDD without the loop.
+In the first cut PSRR at 10 kHz was set by the loops' gain there (about 20 dB,
+from the stab bench) against an open-loop path of about +15 dB from VDD to
+VREF above the loops' crossover. The second cut removed most of that path
+instead of raising the loop gain.

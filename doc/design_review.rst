@@ -77,7 +77,7 @@ and the run or test that covers it.
      - None in this phase, because only a trim of the PTAT share cures it and the trim belongs to
        a later phase. The crossing runs also found line misses of 7.6, 3.4 and 8.4 mV at three
        cold crossings and 1 ms settling of up to 1089 µs at four, listed in signoff/pending.
-     - The crossing runs outside CI (Design runs, section Start-up and line at the crossings).
+     - The crossing runs outside CI (Design runs, section First cut at the crossings).
    * - The output cascodes fell into triode when hot, because VREF passes Vbe_A - 0.1 V above
        about 35 °C at typ. The copy's drain then left the branch device's by 45 to 55 mV at
        125 °C, a hinge of 0.5 to 2 mV against 2.27 mV for 25 ppm/°C.
@@ -163,7 +163,7 @@ and the run or test that covers it.
      - The start-up and line benches ran on transistors at ten crossings outside CI. VREF starts
        within 528 to 572 mV at all of them, and the line and 1 ms misses at the cold crossings
        are listed in signoff/pending.
-     - The crossing design runs (Design runs, section Start-up and line at the crossings).
+     - The crossing design runs (Design runs, section First cut at the crossings).
 
 .. list-table:: Cases of the second round, on the first cut and the revised plan
    :header-rows: 1
@@ -199,9 +199,10 @@ and the run or test that covers it.
      - ``make startup`` at the three corners, both ramps.
    * - Line missed 3 mV at three cold crossings, in the step at 1.08 V.
      - medium
-     - CASP follows VDD, so the supply reaches only the cascodes. The crossings are not rerun
-       yet, and the case stays listed.
-     - The crossing design runs (not rerun for the second cut).
+     - CASP follows VDD, so the supply reaches only the cascodes. Line now holds within
+       1.1 mV at nine crossings. At fs_cold the start-up has not finished at the first step
+       (7.38 mV), which stays listed with the start-up.
+     - The crossing design runs (Design runs, section Second cut at the crossings).
    * - The sigma budget could not close at G_A ≈ 4 (reviewer's finding 6).
      - high
      - G_A is about 2.8 with I_inj = 3 I_A, at 48 µA of supply current.

@@ -1,7 +1,7 @@
 Design runs
 ===========
 
-These runs are made outside CI from ``bench/design/design.toml``, on the schematic netlists.
+These runs are made outside CI from ``bench/design/design.toml``, on the schematic netlists. The sections after the second cut's fit were made on the first cut and were not rerun.
 Its corners hold the three signed-off corners and the crossings of the MOS, junction and
 resistor corners that the specification's ranges allow. No circuit file was changed for them.
 Each command below was run from the project's root as it stands, and ``--out`` keeps each
@@ -96,8 +96,172 @@ with ``post.log`` beside it.
      - typ
      - typ
 
-Start-up and line at the crossings
-----------------------------------
+Second cut: each core's bow and the fit
+---------------------------------------
+
+``bench/design/core_tc.cir`` sweeps temperature in 1 K steps from 25 C to both
+ends. The post ``cores`` of ``bench/design/figures.py`` gives each core's
+V = R1 I from its branch nodes, its slope at 42 C and its bow after the best
+straight line beside VREF's. The post ``fit`` gives, from the same sweep, the
+R0A and R0B lengths that make each core flat at 42 C, the ratio c = b/a that
+gives the least box TC of V_A - c V_B, and that TC at the drawn 5/8. Each
+corner runs at its own supply, and the schematic core is simulated.
+
+.. code-block:: sh
+
+   signoff sim bench/design/design.toml core_tc --corner typ,slow_cold,fast_hot --schematic -j 3 --out build/design_runs/core_tc
+   signoff sim bench/design/design.toml core_fit --corner typ --schematic --out build/design_runs/core_fit
+
+.. list-table:: Each core's bow and slope beside VREF's (second cut)
+   :header-rows: 1
+
+   * - Corner
+     - Bow of V_A (mV)
+     - Bow of V_B (mV)
+     - Bow of VREF (mV)
+     - Slope of V_A, V_B, VREF at 42 C (uV/K)
+   * - typ
+     - 1.58
+     - 2.40
+     - 0.91
+     - 6.1, 5.3, 5.8
+   * - slow_cold
+     - 1.64
+     - 2.43
+     - 0.74
+     - 14.4, 16.2, 7.3
+   * - fast_hot
+     - 1.31
+     - 2.16
+     - 1.15
+     - 23.8, 19.2, 21.6
+
+VREF bows less than core A alone at all three corners, so the two cores beat
+one. The process tilts both cores by up to 24 uV/K at fast_hot, and VREF keeps
+a slope there because the two tilts differ.
+
+.. list-table:: The fit at typ (second cut)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - R0A for zero slope of V_A at 42 C
+     - 167.83 um (drawn 167.2 um)
+   * - R0B for zero slope of V_B at 42 C
+     - 179.22 um (drawn 178.6 um)
+   * - c = b/a with the least box TC of V_A - c V_B
+     - 0.637, 1.09 ppm/C
+   * - Box TC of V_A - c V_B at the drawn c = 5/8
+     - 1.34 ppm/C
+   * - G_A = V_A / (V_A - c V_B) at c = 5/8
+     - 2.77
+
+The drawn R0A is 0.6 um shorter than the fit's, because the NMOS sink's ratio
+sits 0.6 % above 5/4 and R0A was trimmed in the tc bench for a flat VREF
+rather than a flat V_A. The box TC of the combination is about 1 ppm/C, while
+the tc bench gives 9 to 22 ppm/C, so the rest of VREF's TC comes from the
+output stage (the sink's ratio and the copies' leakage when hot), not from the
+cores.
+
+Second cut at the crossings
+---------------------------
+
+The tc, line and start-up benches ran once at the ten crossings on the second
+cut's schematic netlists, each at the corner's own supply. The tc runs were
+made with R0A at 167.2 um, before the last trim to 167.7 um (which tilts VREF
+by about -7 uV/K); the line and start-up runs with 167.7 um.
+
+.. code-block:: sh
+
+   X=ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs,ff_hot_low_supply,ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
+   signoff sim bench/design/design.toml tc --corner $X --schematic -j 3 --out build/design_runs/tc_crossings
+   signoff sim bench/design/design.toml line --corner $X --schematic -j 3 --out build/design_runs/line_crossings
+   signoff sim bench/design/design.toml startup --corner $X --schematic --at tramp=1e-5 -j 3 --out build/design_runs/startup_crossings
+
+.. list-table:: Box TC, line, and start-up after a 10 us ramp (second cut)
+   :header-rows: 1
+
+   * - Corner
+     - Box TC (ppm/C)
+     - Line (mV)
+     - Settling (us)
+     - Final VREF (mV)
+     - VREF peak (mV)
+   * - ss_cold_hbtwcs_resbcs
+     - 30.8
+     - 0.28
+     - 127.3
+     - 553.75
+     - 1054
+   * - ss_cold_hbtbcs_reswcs
+     - 39.5
+     - 1.08
+     - 237.8
+     - 546.78
+     - 1055
+   * - ff_hot_low_supply
+     - 28.8
+     - 0.07
+     - 80.3
+     - 550.13
+     - 1033
+   * - ff_hot_hbtwcs_resbcs
+     - 69.0
+     - 0.07
+     - 78.1
+     - 560.04
+     - 1024
+   * - ss_cold_fast_passives
+     - 18.2
+     - 0.31
+     - 196.8
+     - 548.30
+     - 1058
+   * - ff_hot_slow_passives
+     - 48.9
+     - 0.07
+     - 125.8
+     - 554.93
+     - 1242
+   * - sf_cold
+     - 18.9
+     - 0.28
+     - 134.9
+     - 550.41
+     - 1050
+   * - sf_hot
+     - 18.9
+     - 0.17
+     - 84.8
+     - 550.60
+     - 1026
+   * - fs_cold
+     - 13.3
+     - 7.38
+     - not settled
+     - 557.74
+     - not given
+   * - fs_hot
+     - 13.3
+     - 0.12
+     - 95.8
+     - 547.18
+     - 1039
+
+The crossings of junction and resistor corners tilt the TC as the architecture
+foresaw, because a slow junction with fast resistors shifts Vbe in proportion
+to T while the ratio k = R1/R0 stays. Five crossings exceed 25 ppm/C, which
+only a trim of the PTAT share cures. Line holds within 1.1 mV at nine
+crossings, against three misses of up to 8.4 mV on the first cut. At fs_cold
+the start-up had not finished when the first step at 1.08 V was averaged, and
+VREF still moved in the last 50 us of the start-up run, so neither figure there
+is a line or settling figure of the running reference. No crossing settles
+within 50 us, and VREF peaks near 1 V at every crossing, as at the signed-off
+corners. Only the schematic was simulated, and the 1 ms ramps were not run at
+the crossings.
+
+First cut at the crossings
+--------------------------
 
 The project's own decks ``bench/startup.cir`` and ``bench/line.cir`` ran at the ten crossings,
 with the posts of ``signoff/durabandgap.toml``. The start-up ramps to the corner's supply, which

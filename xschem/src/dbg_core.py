@@ -3,7 +3,7 @@ from draw import Block
 N1 = 32
 UNIT = dict(w=1, l=200)
 R1_UNITS = 7
-R0A_LENGTH = 167.2
+R0A_LENGTH = 167.7
 R0B_LENGTH = 178.6
 ROUT_UNITS = 5
 ROUT_TAIL = 30

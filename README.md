@@ -14,25 +14,25 @@ II, 2006.
 ```
  VDD
   |
-  +-- core A mirror, gate GA --+-- A1: Q1A x24 || R1A
-  |      ^                     +-- A2: R1A || (R0A + Q2A x192)
-  |      |                     +-- I_inj: two copies into core B's junctions
-  |   dbg_amp A (A2 - A1)      +-- a copy: sources I_A --------------+
-  |   dbg_startup A                                                  |
-  |                                                                  v
-  +-- core B mirror, gate GB --+-- B1: Q1B x24 || R1B               VREF -- R_out -- VSS
-  |      ^                     +-- B2: R1B || (R0B + Q2B x192)       ^
-  |      |                     +-- b copy: 3/4 I_B -> NMOS sink, ----+
+  +-- core A mirror, gate GA --+-- A1: Q1A x32 || R1A || 36 leak dummies
+  |      ^                     +-- A2: R1A || (R0A + Q2A x256)
+  |      |                     +-- I_inj: 3 units into each of core B's junction nodes
+  |   dbg_amp A (A2 - A1)      +-- a copy: sources 2 I_A -------------+
+  |   dbg_startup A                                                   |
+  |                                                                   v
+  +-- core B mirror, gate GB --+-- B1: Q1B x32 || R1B || 36 leak dummies   VREF -- R_out -- VSS
+  |      ^                     +-- B2: R1B || (R0B + Q2B x256)        ^
+  |      |                     +-- b copy: 5/4 I_B -> NMOS sink, -----+
   |   dbg_amp B (B2 - B1)                     which sinks from VREF
   |   dbg_startup B
   |
-  +-- dbg_bias: CASP, CASN and the amplifier tails IBA, IBB, all copies of I_A
+  +-- dbg_bias: CASP (follows VDD), CASN and the amplifier biases IBA, IBB, all from I_A
 ```
 
-Core A is a plain Banba core. Core B takes a copy of core A's current into both
-of its junctions, so its junctions carry mostly a flat current. The output
-sources I_A and sinks 3/4 of I_B through R_out. The blocks are described in
-[doc/design.rst](doc/design.rst).
+Core A is a plain Banba core. Core B takes three units of core A's current into
+both of its junction nodes, so its junctions carry mostly a flat current. The
+output sources 2 I_A and sinks 5/4 I_B through R_out, and b/a = 5/8 cancels the
+two cores' bows. The blocks are described in [doc/design.rst](doc/design.rst).
 
 ## Ports
 
@@ -76,10 +76,12 @@ bow) in [doc/design_runs.rst](doc/design_runs.rst).
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, xschem, Python 3 and
+The project needs ngspice 45 with the kit's OSDI models, xschem, Magic,
+KLayout with its Python module (named by `PYTHON_EXE`), netgen, Python 3 and
 the sign-off command `signoff`, which judges every row of the specification at
-every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. The
-kit is read from `$PDK_ROOT/ihp-sg13g2`.
+every corner, and DRC, LVS and extraction of the drawn core. Only a run whose
+last line is `SIGNOFF PASS` is signed off. The kit is read from
+`$PDK_ROOT/ihp-sg13g2`.
 
 ## Use
 
@@ -93,18 +95,22 @@ Run the tests (pytest, then `signoff run` on every configuration in
 
     make test
 
-Other targets are `make tc CORNER=ss VDD=1.08` (any bench at any corner),
-`make mc` (50 fixed-seed mismatch samples at typ), `make psrr`, `make line`,
-`make startup`, `make stab` and `make noise`. `make layout lvs pex model
-datasheet` stop with a line that says what is not built yet.
+Other targets are `make tc CORNER=ss VDD=1.08` (any bench at any corner, on
+the extracted core), `make mc` (50 fixed-seed mismatch samples at typ, on the
+schematic), `make psrr`, `make line`, `make startup`, `make stab` and
+`make noise`. `make layout` draws the core into `build/layout/dbg_core.gds`,
+`make lvs` and `make pex` check and extract it, and `make rules` measures the
+latch-up and wide-metal spacing rules on it. `make model datasheet` stop with a
+line that says what is not built yet.
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics, typed out by `xschem/draw.py` from the device tables in `xschem/src/` |
+| layout/ | the drawn core in Magic Tcl, the EXTBlock step, the kit PCell for the leak dummies and the rule script |
 | spice/ | hand-written top level |
 | bench/ | ngspice testbenches, one per figure family |
 | bench/design/ | design runs outside CI, with their own configuration `bench/design/design.toml` |
 | durabandgap/ | measurements that `.meas` can't make (box TC, PSRR, settling, loop gain) |
-| tests/ | pytest cases of the measurements, with their decks in `tests/cases/` |
-| signoff/ | sign-off configuration, the locked limits and the open list |
-| doc/ | design description, review table and design notes |
+| tests/ | pytest cases of the measurements and the rule script, with their decks in `tests/cases/` and the planted faults in `tests/faults/` |
+| signoff/ | sign-off configurations (the whole reference, and the drawn core alone), the locked limits and the open list |
+| doc/ | design description, review table, design notes, design runs, and the layout picture with its generator |
