@@ -163,6 +163,46 @@ the tc bench gives 9 to 22 ppm/C, so the rest of VREF's TC comes from the
 output stage (the sink's ratio and the copies' leakage when hot), not from the
 cores.
 
+Output noise by device
+----------------------
+
+``bench/design/noise_parts.cir`` runs .noise at VREF from 10 Hz to 100 kHz at
+typ on the schematic, and the post ``noise`` of ``bench/design/figures.py``
+ranks the devices by the integrated output noise that ngspice lists for each.
+Those per-device figures of the OSDI devices do not add up to onoise_total
+(their root sum of squares is about 100 times larger), so only their ranking
+and shares of the sum of squares are used here.
+
+.. code-block:: sh
+
+   signoff sim bench/design/design.toml noise_parts --corner typ --schematic --out build/design_runs/noise_parts
+
+.. list-table:: The five largest contributions at typ (total 1183 uVrms)
+   :header-rows: 1
+
+   * - Rank
+     - Device
+     - Share of the sum of squares
+   * - 1
+     - amplifier A, load M4
+     - 17.9 %
+   * - 2
+     - amplifier A, load M3
+     - 17.0 %
+   * - 3
+     - amplifier A, input M1
+     - 12.7 %
+   * - 4
+     - amplifier A, input M2
+     - 12.6 %
+   * - 5
+     - core A, branch unit MPA2
+     - 9.6 %
+
+Amplifier A's first stage gives about 60 % of the noise, its PMOS loads more
+than its input pair. The loads (W 5 um, L 20 um) are the next step towards the
+stretch row's 400 uVrms.
+
 Second cut at the crossings
 ---------------------------
 

@@ -100,6 +100,33 @@ def fit(folder):
     }
 
 
+DEVICE_KINDS = ("nsg13_lv_pmos", "nsg13_lv_nmos", "nr1", "qnpn13g2")
+
+
+def noise(folder):
+    """Each device's integrated output noise as ngspice lists it, ranked, with the total."""
+    contributions, total = {}, None
+    for line in (folder / "noise_parts.txt").read_text().splitlines():
+        name, _, value = line.partition("=")
+        name, value = name.strip(), value.strip()
+        if name == "onoise_total":
+            total = float(value.split()[0])
+        elif name.startswith("onoise_total_") and name.rsplit(".", 1)[-1] in DEVICE_KINDS:
+            contributions[name[len("onoise_total_"):]] = float(value.split()[0])
+    if total is None or not contributions:
+        raise SystemExit(f"{folder / 'noise_parts.txt'}: no total or no device contributions")
+
+    # the per-device figures of the OSDI devices do not add up to onoise_total, so only their
+    # ranking and shares are used
+    squares = sum(value ** 2 for value in contributions.values())
+    figures = {"noise_total_uvrms": total * 1e6}
+    ranked = sorted(contributions.items(), key=lambda item: -item[1])[:5]
+    for rank, (name, value) in enumerate(ranked, 1):
+        print(f"rank {rank}: {name}, {100 * value ** 2 / squares:.1f} % of the sum of squares")
+        figures[f"noise_share_{rank}_pct"] = 100 * value ** 2 / squares
+    return figures
+
+
 def headroom(folder):
     nodes = ["vdd", "vref", "a1", "a2", "b1", "b2", "qb2", "nin"] + COPIES_A + COPIES_B
     names = [f"v({node})" if node in ("vdd", "vref") else
@@ -142,4 +169,4 @@ def headroom(folder):
 
 if __name__ == "__main__":
     command, folder = sys.argv[1], Path(sys.argv[2])
-    emit({"cores": cores, "fit": fit, "headroom": headroom}[command](folder))
+    emit({"cores": cores, "fit": fit, "noise": noise, "headroom": headroom}[command](folder))

@@ -44,35 +44,47 @@ two cores' bows. The blocks are described in [doc/design.rst](doc/design.rst).
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/durabandgap.toml`
-on the schematic netlists (no layout is drawn yet), at the corners typ (tt,
-1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and fast_hot
-(ff, 1.32 V, 125 C, res, cap and hbt bcs), with supply and temperature as each
-row sets them. It ran inside `.ci/run` on a clean clone, which took 198 s in
-all on 8 cores.
+All figures below come from one run of `.ci/run` on a clean clone of the
+commit "Trim R0A for the process tilt, crossings rerun, documents of the second
+cut", with an empty HOME, which took 1073 s on 8 cores and ended with
+`SIGNOFF PASS` for the drawn core and `SIGNOFF OPEN` for the whole reference.
+Its `signoff run signoff/durabandgap.toml` simulated dbg_core extracted from
+its layout by Magic and the amplifiers, start-ups and bias as schematics
+(signoff labels such figures "on the schematic" because not every block is
+drawn). The mismatch row ran on the extracted core as well. The corners are typ
+(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and
+fast_hot (ff, 1.32 V, 125 C, res, cap and hbt bcs), with supply and temperature
+as each row sets them.
 
 | row | limit | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| box TC, -40 to 125 C at 1.2 V | at most 25 ppm/C | 23.0 | 45.0 | 25.4 | missed at two corners |
-| VREF at 27 C | 533.5 to 566.5 mV | 551.8 | 555.1 | 550.4 | met |
-| mismatch sigma/mean, 50 seeds | at most 3 % | 3.99 % | | | missed |
-| line, 1.08 to 1.32 V, -40 / 125 C | at most 3 mV | 0.28 / 0.14 | 2.65 / 0.25 | 0.16 / 0.04 | met |
-| PSRR at 10 kHz, 1.08 V | at least 35 dB | 12.7 | 10.7 | 12.5 | missed |
-| supply current, 1.2 V, 27 C | at most 60 uA | 39.1 | | | met |
-| settling after a 10 us ramp | at most 50 us | 152 | 180 | 120 | missed |
-| settling after a 1 ms ramp | at most 1050 us | 1012 | 1099 | 1012 | missed at slow_cold |
-| VREF after a 10 us ramp | 528 to 572 mV | 551.8 | 550.1 | 549.9 | met |
-| phase margin, loop A / loop B | at least 45 deg | 52.4 / 52.2 | 51.5 / 50.7 | 54.9 / 55.7 | met |
+| box TC, -40 to 125 C at 1.2 V | at most 25 ppm/C | 13.5 | 8.9 | 18.7 | met |
+| VREF at 27 C | 533.5 to 566.5 mV | 549.8 | 551.8 | 550.1 | met |
+| mismatch sigma/mean, 50 seeds | at most 3 % | 2.21 % | | | met |
+| line, 1.08 to 1.32 V, -40 / 125 C | at most 3 mV | 0.25 / 0.15 | 0.30 / 0.23 | 483 / 0.08 | missed at fast_hot, -40 C (start-up) |
+| PSRR at 10 kHz, 1.08 V | at least 35 dB | 41.8 | 46.4 | 37.5 | met |
+| supply current, 1.2 V, 27 C | at most 60 uA | 47.7 | | | met |
+| settling after a 10 us ramp to 1.08 V | at most 50 us | 123 | 155 | 80 | missed |
+| settling after a 1 ms ramp to 1.08 V | at most 1050 us | 935 | 1086 | 783 | missed at slow_cold |
+| VREF after a 10 us ramp | 528 to 572 mV | 549.8 | 551.5 | 550.1 | met |
+| phase margin, loop A / loop B | at least 45 deg | 50.3 / 49.0 | 49.6 / 48.2 | 51.6 / 52.0 | met |
 | model against transistors | at most 3 mV | | | | model not built |
-| box TC at typ (stretch) | at most 12 ppm/C | 23.0 | | | missed |
-| noise, 10 Hz to 100 kHz (stretch) | at most 400 uVrms | 2094 | 1567 | 2704 | missed |
+| box TC at typ (stretch) | at most 12 ppm/C | 13.5 | | | missed |
+| noise, 10 Hz to 100 kHz (stretch) | at most 400 uVrms | 1202 | 1161 | 1269 | missed |
 
-Every open row and part is listed, with its reason, in
-[signoff/pending](signoff/pending). The design review's findings are in
-[doc/design_review.rst](doc/design_review.rst), the failures met on the way
-in [doc/design_notes.rst](doc/design_notes.rst), and the runs made outside CI
-(corner crossings, a skewed start-up, core B held off, headroom, each core's
-bow) in [doc/design_runs.rst](doc/design_runs.rst).
+The drawn core alone (`signoff run signoff/dbg_core.toml`, same CI run)
+passes DRC in the kit's KLayout deck, LVS (703 devices and 11 ports match),
+extraction, its row (VREF at 27 C on the extracted core at the three corners)
+and its planted layout fault. It measures 538 by 372 um (200050 um2). The
+planted circuit fault (RF over the substrate) is caught by the row psrr.
+
+VREF peaks near 1.03 to 1.06 V during a 10 us ramp to 1.08 V, because the
+first cut's start-up still stands. Every open row and part is listed, with its
+reason, in [signoff/pending](signoff/pending). The design review's findings
+are in [doc/design_review.rst](doc/design_review.rst), the failures met on the
+way in [doc/design_notes.rst](doc/design_notes.rst), and the runs made outside
+CI (each core's bow and the fit, the crossings, the noise by device, and the
+first cut's runs) in [doc/design_runs.rst](doc/design_runs.rst).
 
 ## Tools
 
