@@ -14,9 +14,10 @@ The branch current is
 
 Every resistor is an rppd unit of w = 1 um and l = 200 um (51.5 kOhm) or a
 piece of one, so V depends on ratios of like resistors only. R1 is seven units
-in both cores. R0A and R0B are set in length so that each core's V has zero
-slope at 42 C, the middle of the range, which leaves each V with a concave bow
-of 1.6 mV (core A) and 2.5 mV (core B).
+in both cores. R0B is set in length so that core B's V has zero slope at 42 C,
+the middle of the range. R0A was set the same way and then trimmed in the tc
+bench for a flat VREF at typ and for the process tilt at fast_hot. Each V keeps
+a concave bow of about 1.6 mV (core A) and 2.4 mV (core B).
 
 Core A's junctions carry the PTAT current ΔVBE/R0A alone. Core B's junctions
 also take three units of core A's current into each junction node, so they

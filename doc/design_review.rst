@@ -22,9 +22,9 @@ and the run or test that covers it.
    * - Zero slope was set on the branch current. Because rppd drifts by 170 ppm/K, a flat
        current gives about 181 ppm/°C at VREF.
      - high
-     - Open. R0A and R0B were trimmed for a flat VREF at typ, but each core's V = R1·I then rises
-       by 195 to 234 µV/K at 42 °C, and VREF's zero slope rests on the balance of both cores and
-       the drift of the sink ratio, which process tilts (row tc_box in signoff/pending).
+     - Fixed in the second cut. R0A and R0B set each core's V = R1·I near flat at 42 °C (6.1 and
+       5.3 µV/K at typ in the design run, made before the last trim of R0A for the process
+       tilt), and the tc bench gives 13.5, 8.9 and 18.7 ppm/°C on the extracted core.
      - The tc bench at all three corners, and the core design run that prints each core's slope.
    * - The plan took η ≈ XIS/NF and x_B ≈ 0.25, which put VREF at 414 mV.
      - high
@@ -49,10 +49,9 @@ and the run or test that covers it.
    * - The PDK draws a 10 % sigma of IS for each npn13G2 instance whatever its Nx. Single units
        at 1:8 give 6.5 to 8.6 % of VREF against the specification's 3 %.
      - high
-     - Each core has 24 separate instances against 192 (432 in all), without m= or Nx, which
-       give 0.56 mV of ΔVBE sigma per core. Open, listed in signoff/pending, because sigma/mean
-       is 3.99 % at typ on the schematic. An offset at amplifier A moves VREF by 24 mV per mV,
-       against 14 in the plan.
+     - Each core has 32 separate instances against 256, without m= or Nx. With G_A near 2.8,
+       800 µm² input pairs and 1280 µm² sink units, sigma/mean is 2.21 % at typ (it was 3.99 %
+       on the first cut with 24 against 192).
      - ``make mc`` with 50 fixed seeds.
    * - R1 ≈ 430 kΩ ignored TNF. The flat point lies near R1/R0 = 6.97, and 430 kΩ gives
        +172 ppm/K.
@@ -75,9 +74,10 @@ and the run or test that covers it.
        against 16.6 and 11.6 ppm/°C at the tied corners.
      - medium
      - None in this phase, because only a trim of the PTAT share cures it and the trim belongs to
-       a later phase. The crossing runs also found line misses of 7.6, 3.4 and 8.4 mV at three
-       cold crossings and 1 ms settling of up to 1089 µs at four, listed in signoff/pending.
-     - The crossing runs outside CI (Design runs, section First cut at the crossings).
+       a later phase. On the second cut five crossings exceed 25 ppm/°C (30.8 to 69.0), listed
+       in signoff/pending.
+     - The crossing runs outside CI (Design runs, sections First cut and Second cut at the
+       crossings).
    * - The output cascodes fell into triode when hot, because VREF passes Vbe_A - 0.1 V above
        about 35 °C at typ. The copy's drain then left the branch device's by 45 to 55 mV at
        125 °C, a hinge of 0.5 to 2 mV against 2.27 mV for 25 ppm/°C.
@@ -106,8 +106,8 @@ and the run or test that covers it.
        gain of about 33 dB at 10 kHz leaves about 16 dB of PSRR.
      - high
      - The second stage is a PMOS common source from VDD with the Miller capacitor to the gate
-       line. Open, listed in signoff/pending, at 12.7 dB at 10 kHz at typ, because the loop gain
-       there is about 20 dB.
+       line. On the second cut the open-loop path was removed instead (CASP follows VDD, the
+       second-stage sinks are cascoded), and PSRR is 37.5 to 46.4 dB.
      - ``make psrr``.
    * - A Banba core can rest with its junctions off and no differential input. The start-up must
        push until the junctions conduct at -40 °C and release below the running current at
@@ -119,14 +119,15 @@ and the run or test that covers it.
    * - A single Banba core bows only 0.73 mV peak to peak (8 ppm/°C), so the two-core technique
        must beat one core in simulation.
      - medium
-     - Open. After the best straight line VREF bows 2.57 mV at typ against 1.75 mV for core A,
-       so the two cores do not yet beat one. Listed in signoff/pending.
+     - Fixed in the second cut by the leak dummies. After the best straight line VREF bows 0.91,
+       0.74 and 1.15 mV against 1.58, 1.64 and 1.31 mV for core A at typ, slow_cold and
+       fast_hot, so the two cores beat one at every corner.
      - The core design run that prints each core's bow beside VREF's (Design runs).
    * - Raising I_inj/I_A from 1 to 3 lowers G_A from 3.9 to 2.9 and b/a from 0.71 to 0.59, at a
        cost of 2·ratio·I_A in supply current.
      - low
-     - No change is needed before the first cut. Open, listed in signoff/pending, until the
-       model is built and records the trade.
+     - The second cut uses I_inj = 3 I_A, with b/a = 5/8 and G_A near 2.8 from the fit, at
+       47.7 µA of supply current. The model, not built yet, is to record the trade.
      - The model (``make model``).
 
 .. list-table:: Cases of a second reading of the plan
@@ -161,8 +162,8 @@ and the run or test that covers it.
        and line there.
      - medium
      - The start-up and line benches ran on transistors at ten crossings outside CI. VREF starts
-       within 528 to 572 mV at all of them, and the line and 1 ms misses at the cold crossings
-       are listed in signoff/pending.
+       within 528 to 572 mV at all of them. On the second cut the start-up, line and tc benches
+       ran there again, and their misses are listed in signoff/pending.
      - The crossing design runs (Design runs, section First cut at the crossings).
 
 .. list-table:: Cases of the second round, on the first cut and the revised plan

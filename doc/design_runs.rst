@@ -105,7 +105,8 @@ V = R1 I from its branch nodes, its slope at 42 C and its bow after the best
 straight line beside VREF's. The post ``fit`` gives, from the same sweep, the
 R0A and R0B lengths that make each core flat at 42 C, the ratio c = b/a that
 gives the least box TC of V_A - c V_B, and that TC at the drawn 5/8. Each
-corner runs at its own supply, and the schematic core is simulated.
+corner runs at its own supply, and the schematic core is simulated. These runs
+were made with R0A at 167.2 um, before the last trim to 167.7 um.
 
 .. code-block:: sh
 
@@ -146,9 +147,9 @@ a slope there because the two tilts differ.
    * - Figure
      - Value
    * - R0A for zero slope of V_A at 42 C
-     - 167.83 um (drawn 167.2 um)
+     - 167.83 um (167.2 um in the run, 167.7 um drawn)
    * - R0B for zero slope of V_B at 42 C
-     - 179.22 um (drawn 178.6 um)
+     - 179.22 um (178.6 um drawn)
    * - c = b/a with the least box TC of V_A - c V_B
      - 0.637, 1.09 ppm/C
    * - Box TC of V_A - c V_B at the drawn c = 5/8
@@ -156,9 +157,9 @@ a slope there because the two tilts differ.
    * - G_A = V_A / (V_A - c V_B) at c = 5/8
      - 2.77
 
-The drawn R0A is 0.6 um shorter than the fit's, because the NMOS sink's ratio
-sits 0.6 % above 5/4 and R0A was trimmed in the tc bench for a flat VREF
-rather than a flat V_A. The box TC of the combination is about 1 ppm/C, while
+R0A was trimmed in the tc bench rather than set from the fit, first for a flat
+VREF at typ (the NMOS sink's ratio sits about 0.6 % above 5/4) and then by
+-7 uV/K for the process tilt at fast_hot, to 167.7 um. The box TC of the combination is about 1 ppm/C, while
 the tc bench gives 9 to 22 ppm/C, so the rest of VREF's TC comes from the
 output stage (the sink's ratio and the copies' leakage when hot), not from the
 cores.
@@ -877,6 +878,11 @@ which survives reset. The folders of those attempts were overwritten.
 
 What was not run
 ----------------
+
+On the second cut, the skewed start-up (amplifier A's input offset, so the
+offset gain of the second cut is not measured), the headroom sweep, core B
+held off and loop A on a fixed bias were not rerun, and the 1 ms ramps were
+not run at the crossings. The rest of this section is about the first cut.
 
 The skewed start-up ran at typ and slow_cold only, and not at the fast corners or the crossings.
 The core, headroom and loop runs were made at the three signed-off corners only, and not at the
