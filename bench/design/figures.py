@@ -86,17 +86,19 @@ def fit(folder):
     core_a, core_b = vbe_a + k_a * dvbe_a, vbe_b + k_b * dvbe_b
 
     # VREF follows core_a - c core_b; the box TC does not depend on the scale
+    def box_ppm(ratio):
+        combined = core_a - ratio * core_b
+        return np.ptp(combined) / np.mean(combined) / np.ptp(temperature) * 1e6
+
     ratios = np.linspace(0.5, 0.8, 301)
-    box = [np.ptp(core_a - c * core_b) / np.mean(core_a - c * core_b) / np.ptp(temperature) * 1e6 for c in ratios]
-    best = ratios[int(np.argmin(box))]
-    drawn = core_a - RATIO_DRAWN * core_b
+    box = [box_ppm(ratio) for ratio in ratios]
     return {
         "r0a_zero_slope_um": R1_LENGTH / k_a,
         "r0b_zero_slope_um": R1_LENGTH / k_b,
-        "ratio_best": best,
+        "ratio_best": ratios[int(np.argmin(box))],
         "box_best_ppm": min(box),
-        "box_drawn_ppm": np.ptp(drawn) / np.mean(drawn) / np.ptp(temperature) * 1e6,
-        "gain_a_drawn": np.mean(core_a) / np.mean(drawn),
+        "box_drawn_ppm": box_ppm(RATIO_DRAWN),
+        "gain_a_drawn": np.mean(core_a) / np.mean(core_a - RATIO_DRAWN * core_b),
     }
 
 
