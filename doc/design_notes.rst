@@ -196,6 +196,40 @@ L = 7 um only for their ratio, which needs no precision, so they are now
 W = 40 um at L = 2.33 um. That gave 50 degrees with the loop gain and the
 rejection unchanged.
 
+Input pair at the edge of triode when cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With input pairs of W = 40 um and L = 20 um, PSRR was 23.7 dB at slow_cold
+against 42 dB at typ. Amplifier B's inputs sit at 0.74 V there, the pair's
+gate voltage in weak inversion was only 0.23 V, so the tail rose to 0.51 V and
+the input device kept 86 mV against 85 mV of saturation voltage, and the first
+stage lost its gain (design run, slow_cold). The pair is now W = 20 um,
+L = 40 um, the same 800 um2 at four times the density, which lowers the tail
+by about 45 mV. PSRR is then 46.4 dB at slow_cold and 37.5 dB at fast_hot,
+where the low input common mode when hot leaves the least room for the tail.
+A pair of W = 10 um, L = 80 um gave 35.6 dB at fast_hot and was not kept.
+
+Operating points of the DC and AC benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With nodesets on the gate lines and VREF alone, the tc bench failed its
+operating point at fast_hot and later at typ ("Transient op failed"), or
+converged with VREF at 223 mV and swept a wrong state. KLU also refuses
+nodesets that need a new matrix element. The psrr and noise benches spent over
+ten minutes in gmin stepping at slow_cold. The benches now set nodesets on the
+gate lines, CASP, the four branch nodes and VREF, and the tc bench uses the
+sparse solver. The psrr run at slow_cold then takes 22 s.
+
+Process tilt on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clean-clone run with the core extracted gave 29.3 ppm/C at
+fast_hot, against 22.1 ppm/C on the schematic, with VREF rising by about
+17 uV/K there. Shifting every corner's slope by the same amount in the
+measured curves showed that about -7 uV/K puts all three corners under
+25 ppm/C. R0A went from 167.2 to 167.7 um, and the extracted core gives 13.5,
+8.9 and 18.7 ppm/C. The stretch row at typ (12 ppm/C) is then missed.
+
 Start-up, attempt 4
 ~~~~~~~~~~~~~~~~~~~
 
