@@ -8,14 +8,11 @@ CORNER ?= typ
 corner_name = $(or $(filter typ slow_cold fast_hot,$(CORNER)),$(if $(filter tt,$(CORNER)),typ),$(if $(filter ss,$(CORNER)),slow_cold),$(if $(filter ff,$(CORNER)),fast_hot),$(error unknown CORNER $(CORNER): use typ, slow_cold, fast_hot, tt, ss or ff))
 vdd_at = $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all netlist venv tc mc psrr line startup stab noise idd vref layout lvs pex rules model datasheet test signoff clean
+.PHONY: all netlist venv tc mc psrr line startup stab noise idd vref layout lvs pex rules model model-records model-grid model-mc model-crossings schematics datasheet test signoff clean
 
 all: netlist
 
 netlist: $(NETLISTS)
-
-xschem/%.sch: xschem/src/%.py xschem/draw.py
-	python3 xschem/draw.py $*
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -52,11 +49,29 @@ pex: layout
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/dbg_core.gds --top dbg_core
 
-model:
-	@echo "make model: the Python model is not built yet (signoff/pending, model bench)"; exit 1
+model: netlist venv layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(corner_name)
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet (signoff/pending, datasheet)"; exit 1
+model-records: model-grid model-mc model-crossings
+
+model-grid: netlist venv
+	$(PYTHON) -m durabandgap.model grid --corner $(corner_name) --out build/model
+
+model-mc: netlist venv
+	$(PYTHON) -m durabandgap.model mc --samples 1000 --seed 1 --out build/model
+
+model-crossings: netlist venv
+	$(PYTHON) -m durabandgap.model crossings --out build/model
+
+SCHEMATIC_PNGS := $(CELLS:%=doc/%_schematic.png)
+
+schematics: $(SCHEMATIC_PNGS)
+
+$(SCHEMATIC_PNGS) &: doc/schematic_png.sh $(CELLS:%=xschem/%.sch) xschem/xschemrc
+	sh doc/schematic_png.sh
+
+datasheet: venv
+	$(PYTHON) -m durabandgap.datasheet $(if $(RUN),--run $(RUN))
 
 signoff: netlist venv layout
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \

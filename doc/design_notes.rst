@@ -250,6 +250,48 @@ but that run's hold never ended because of reset leakage. The attempt was
 reverted and the first cut's start-up stands. The next attempt needs amplifier
 sinks whose bias cannot follow GA during start-up.
 
+Start-up, attempt 6
+~~~~~~~~~~~~~~~~~~~
+
+The second cut's power-up (design run, schematic, 10 us ramp to 1.08 V, typ)
+passes through three phases. Until about 30 us amplifier A has no bias,
+because CF holds gf near VDD after the ramp and IBA grows only as RF
+discharges it, so core A rests half started with A1 near 0.43 V. When the
+bias arrives, amplifier A drives core A past its running current, VREF reaches
+1.03 V with A2 at 0.95 V, and the cores come back near 65 us and ring until
+about 90 us. The last 1 % then takes until 122 us. Amplifier A's input difference drifts from -0.55
+to +0.49 mV while GA stays within 1 mV, which is a slow mode of the bias path
+from GA through both amplifiers' sinks. The bias level alone is not the cause,
+since a DC step of 5 mV on the gate of MPBA moves VREF by 35 uV. With CF cut
+to 1 pF the loops ring with a period near 20 us.
+
+Both amplifiers were then biased from a resistor current (a PMOS diode of
+10/7 um into 1.87 MOhm of rppd, with copies into IBA and IBB), so that no sink
+follows GA and RF, CF, RSA and RSB could go. The slow mode went with them.
+VREF settled within 1 % in 53.6, 63.8 and 54.0 us at typ, slow_cold and
+fast_hot (design runs, schematic, 10 us ramp to 1.08 V), against 122 us for
+the second cut in the same run at typ. PSRR at 10 kHz fell to 7.9, 8.2 and
+7.3 dB, against 42.2, 46.7 and 37.7 dB, because the bias now moves with the
+supply by about 160 %/V and the sink of each second stage passes that ripple
+to its gate line. VREF still peaked at 0.95 to 0.99 V. The change was
+reverted.
+
+Start-up, attempt 7
+~~~~~~~~~~~~~~~~~~~
+
+The resistor was replaced by a self-biased current of its own (a PMOS mirror
+at the units' density over an NMOS pair at 1:8 with 166 kOhm of rppd, started
+by a third dbg_startup), whose current depends on the supply only through the
+devices' output conductance. Settling took 57.9 and 63.8 us at typ and
+slow_cold, and at fast_hot both loops rang with a period near 15 us and
+settled at 118 us. PSRR at 10 kHz came to 22.4 dB at slow_cold and 22.2 dB at
+fast_hot, and VREF peaked at 0.96 to 0.99 V (design runs, schematic). The
+change was reverted. The runs show the conflict that the next cut must
+resolve: the amplifiers' sinks need a current that follows neither GA during
+power-up nor VDD at 10 kHz, and the gate-line copy with its filter is the only
+bias tried that does the second. A cascoded self-biased current, with the
+loops' damping set again at fast_hot, is the candidate.
+
 Misses recorded
 ---------------
 
@@ -295,6 +337,12 @@ Misses recorded
    * - startup_10us
      - 5, first cut's start-up with its detector at L = 4 um and a 0.6 uA pull-up
      - 122 us at typ, 75 us at fast_hot, VREF stuck at 776 mV at slow_cold, reverted
+   * - startup_10us
+     - 6, amplifiers biased from a resistor current, RF and CF removed (Second cut, Start-up, attempt 6)
+     - 53.6, 63.8 and 54.0 us, PSRR 7.3 to 8.2 dB, reverted
+   * - startup_10us
+     - 7, amplifiers biased from a self-biased current with its own start-up (Second cut, Start-up, attempt 7)
+     - 57.9, 63.8 and 118 us, PSRR 22 dB, reverted
    * - line
      - second cut with the first cut's start-up
      - missed at fast_hot and -40 C, because the core has not started when the first step at
