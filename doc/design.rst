@@ -60,28 +60,30 @@ Blocks
      - spice/durabandgap.spice
      - the top level, ports VDD VSS VREF
    * - dbg_core
-     - xschem/src/dbg_core.py, layout/dbg_core.tcl
+     - xschem/dbg_core.sch, layout/dbg_core.tcl
      - both junction arrays with their leak dummies (724 instances), the rppd ladders R1A and
        R1B (7 units each, twice), R0A, R0B and R_out (5 units and a 30 um piece), the PMOS
        mirror units with their cascodes, and the NMOS sink
    * - dbg_amp (two)
-     - xschem/src/dbg_amp.py
-     - NMOS input pair (W 40 um, L 20 um), PMOS mirror load, PMOS common-source second stage
+     - xschem/dbg_amp.sch
+     - NMOS input pair (W 20 um, L 40 um), PMOS mirror load, PMOS common-source second stage
        from VDD with a cascoded NMOS sink, 10 pF cmim Miller capacitor with an rppd nulling
        resistor
    * - dbg_startup (two)
-     - xschem/src/dbg_startup.py
+     - xschem/dbg_startup.sch
      - senses its gate line through a 1/8 copy into an rppd, and pulls the gate line low
        until the copy passes an NMOS threshold
    * - dbg_bias
-     - xschem/src/dbg_bias.py
+     - xschem/dbg_bias.sch
      - the CASP stack that follows VDD, the CASN replica, and the degenerated bias copies of
        core A for both amplifiers, amplifier A's through a 2 MOhm, 10 pF low-pass
 
-The leaf schematics are typed out by ``xschem/draw.py`` from the device tables
-in ``xschem/src``, where each size has its reason beside the device, and
-``make netlist`` writes them to ``build/netlist`` with xschem. The core is
-drawn by ``layout/dbg_core.tcl`` in Magic (``make layout``).
+The leaf schematics are drawn in xschem as wired circuits, with the reason for
+each size beside the device. The junction arrays and the ladders are vector
+instances (``Q2A[255:0]``, ``R1A1[0:6]``). ``make netlist`` writes them to
+``build/netlist`` with xschem, and ``make schematics`` draws their pictures
+(``doc/dbg_*_schematic.png``) with ``doc/schematic_png.sh``. The core is drawn
+by ``layout/dbg_core.tcl`` in Magic (``make layout``).
 
 .. list-table:: Internal nets of the top level
    :header-rows: 1
@@ -172,11 +174,48 @@ Benches
    * - bench/noise.cir
      - .noise at VREF, 10 Hz to 100 kHz
      - noise_uvrms
+   * - durabandgap/model.py (bench model)
+     - block simulations in bench/model at the corner, fits, the model's VREF(T) against the
+       whole reference's
+     - vref_err_mv, the fitted parts, sigma_pct and noise_uvrms (estimates)
 
 The benches with a supply ramp feed the supply through 10 Ohm, and every bench
 loads VREF with 2 pF. The settling time counts from t = 0 to the last exit from
 a 1 % band around the final VREF, and no settling time is given unless the
 final VREF lies within 528 to 572 mV.
+
+Model
+-----
+
+``durabandgap/model.py`` solves each core's two branch equations from fitted
+parts and takes VREF = R_out (a I_A - b I_B). Each junction follows
+Vbe(T) = EG - (EG - Vbe0) T/T0 - η VT ln(T/T0) + NF VT ln(I/I0), scaled by the
+VBIC card's (1 + TNF (T - Tnom)), with EG, Vbe0, η, NF and TNF fitted to nine
+single npn13G2 instances at 2 to 512 nA over -40 to 125 C
+(``bench/model/junction.cir``). The substrate leak of a junction and of a leak
+dummy is fitted as a floor plus an Arrhenius term. Each rppd piece of the core
+is fitted with tc1 and tc2 (``resistor.cir``). The design's ratios (N1 = 32,
+1:8, a = 2, b = 5/4, three units of injection, the ladder units) are constants
+of the model, and R0A and R0B are read from the netlist under test.
+
+``loops.cir`` then runs both amplifiers, the bias and the core's mirror at the
+sizes drawn, with each junction branch replaced by the load of the model's first
+solution. It gives each amplifier's offset and each copy's error against its
+ratio over temperature, and the model is solved again with them. The whole
+reference runs over temperature beside it (``reference.cir``), and the bench
+prints the largest gap, vref_err_mv. At 27 C it also steps an offset source at
+each amplifier's input in the whole circuit (``sensitivity.cir``) to check the
+model's offset gains.
+
+The mismatch spread is each error's sensitivity in the model times its sigma
+from the kit's Pelgrom figures at the device's own gm/I, plus 10 % of IS for
+each junction instance. The noise figure multiplies each loop's input noise
+from ``loops.cir`` by the model's offset gain. It is an estimate and reads
+about 60 % above the .noise of the whole circuit at typ, because the mirror
+units' noise is referred through the bench's loads rather than the core's and
+the roll-off near the loops' crossover is left out. The long records (a 1 K
+grid, 1000 mismatch samples and every corner crossing) are make targets
+(``make model-records``) on the schematic cells.
 
 Layout
 ------

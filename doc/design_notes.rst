@@ -13,8 +13,8 @@ Wide single fingers lose current
 A PMOS mirror unit of W = 40 um drawn as one finger carried about a quarter of
 the current of four 10 um fingers at the same bias (design run, tt, 27 C,
 Vsg = 0.5 V). The kit's PSP card loses current on single fingers wider than
-about 15 um. Every MOS device is now split into fingers of at most 10 um by
-``xschem/draw.py``, and matched devices use equal finger widths.
+about 15 um. Every MOS device is now split into fingers of at most 10 um
+(its ng in the schematic), and matched devices use equal finger widths.
 
 Amplifier latched with its output at ground
 -------------------------------------------

@@ -17,7 +17,7 @@ and the run or test that covers it.
    * - Core B shared R0 with core A. Vbe_B sits about 37 mV higher, so the first cut gave
        87 ppm/°C.
      - high
-     - Core B has a separate R0B, whose length is set in ``xschem/src/dbg_core.py``.
+     - Core B has a separate R0B, whose length is set in ``xschem/dbg_core.sch``.
      - ``make tc`` at typ.
    * - Zero slope was set on the branch current. Because rppd drifts by 170 ppm/K, a flat
        current gives about 181 ppm/°C at VREF.

@@ -301,6 +301,44 @@ within 50 us, and VREF peaks near 1 V at every crossing, as at the signed-off
 corners. Only the schematic was simulated, and the 1 ms ramps were not run at
 the crossings.
 
+Model records
+-------------
+
+The long records run in the model (``durabandgap/model.py``), whose parts are
+fitted at each corner from block simulations of the schematic cells. They are
+make targets and took about 30 s together.
+
+.. code-block:: sh
+
+   make model-grid model-mc model-crossings
+
+.. list-table:: Model records on the schematic cells
+   :header-rows: 1
+
+   * - record
+     - result
+   * - VREF(T) at typ, 1 K steps, -40 to 125 C, 1.2 V
+     - box TC 10.34 ppm/C, 549.775 mV at 27 C, highest 549.778 mV at 39 C, lowest 548.840 mV at 121 C
+   * - mismatch, 1000 samples, seed 1, typ, 27 C
+     - mean 550.209 mV, sigma/mean 2.020 % (2.032 % linear; junctions 1.468 %, PMOS 1.066 %, amplifiers 0.839 %, NMOS sink 0.303 %, resistors 0.210 %)
+   * - the thirteen corners of ``bench/design/design.toml``
+     - box TC above 25 ppm/C at ss_cold_hbtbcs_reswcs (48.1), ff_hot_hbtwcs_resbcs (58.2), ss_cold_fast_passives (27.7) and ff_hot_slow_passives (37.9); 21.0 at ss_cold_hbtwcs_resbcs and at most 19.3 elsewhere
+
+The model sweeps -40 to 125 C at each corner's process and supply, so the
+cold and hot crossings of one process (sf_cold and sf_hot, fs_cold and fs_hot)
+give the same row. Its crossing TCs follow the transistor runs above in sign
+and order, but those tc runs used R0A = 167.2 um, so the figures do not
+compare one for one. The mismatch record agrees with the 50 fixed seeds of the
+transistors (2.21 %) within the spread that 50 samples allow. The model bench
+itself (``make model``) compares the model with the extracted core at each
+signed-off corner, and its figures are in the README's results.
+
+With the planted amplifier-load fault applied to a copy (M4 at 6 um), the
+model bench at typ gave amplifier offsets of 6.83 mV against 0.48 mV, and VREF
+at 27 C of 591.95 mV from the model against 591.83 mV from the transistors
+(``signoff sim signoff/durabandgap.toml model --corner typ``, extracted core).
+The model follows the slip, and the row vref catches it.
+
 First cut at the crossings
 --------------------------
 

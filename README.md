@@ -112,17 +112,32 @@ the extracted core), `make mc` (50 fixed-seed mismatch samples at typ, on the
 schematic), `make psrr`, `make line`, `make startup`, `make stab` and
 `make noise`. `make layout` draws the core into `build/layout/dbg_core.gds`,
 `make lvs` and `make pex` check and extract it, and `make rules` measures the
-latch-up and wide-metal spacing rules on it. `make model datasheet` stop with a
-line that says what is not built yet.
+latch-up and wide-metal spacing rules on it. `make model` compares the model
+with the extracted core at one corner, and `make model-records` runs its long
+records (a 1 K temperature grid, 1000 mismatch samples and every corner
+crossing) into `build/model/`. `make datasheet` rebuilds
+[doc/datasheet.rst](doc/datasheet.rst) and its plots from the last
+`signoff run signoff/durabandgap.toml` (`RUN=folder` takes another run), and
+`make schematics` redraws the schematic pictures.
+
+## Views
+
+| view | source | built by |
+|---|---|---|
+| schematic | `xschem/dbg_core.sch`, `dbg_amp.sch`, `dbg_startup.sch`, `dbg_bias.sch` and the top `spice/durabandgap.spice`; pictures in `doc/dbg_*_schematic.png` | `make netlist` writes `build/netlist/*.spice`; `make schematics` draws the pictures |
+| layout | `layout/dbg_core.tcl` (the core; the other blocks are not drawn) | `make layout` writes `build/layout/dbg_core.gds`; picture in `doc/dbg_core_layout.png` |
+| extracted netlist | the drawn core | `make pex` (`signoff extract`), also made by every `signoff run` |
+| model | `durabandgap/model.py` with its block decks in `bench/model/` | `make model`, `make model-records` |
+| datasheet | `durabandgap/datasheet.py` | `make datasheet` writes `doc/datasheet.rst` and `doc/datasheet_*.png` |
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics, typed out by `xschem/draw.py` from the device tables in `xschem/src/` |
+| xschem/ | leaf schematics, drawn in xschem |
 | layout/ | the drawn core in Magic Tcl, the EXTBlock step, the kit PCell for the leak dummies and the rule script |
 | spice/ | hand-written top level |
-| bench/ | ngspice testbenches, one per figure family |
+| bench/ | ngspice testbenches, one per figure family, and the model's block decks in `bench/model/` |
 | bench/design/ | design runs outside CI, with their own configuration `bench/design/design.toml` |
-| durabandgap/ | measurements that `.meas` can't make (box TC, PSRR, settling, loop gain) |
-| tests/ | pytest cases of the measurements and the rule script, with their decks in `tests/cases/` and the planted faults in `tests/faults/` |
+| durabandgap/ | measurements that `.meas` can't make (box TC, PSRR, settling, loop gain), the model and the datasheet generator |
+| tests/ | pytest cases of the measurements, the model, the datasheet generator and the rule script, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | signoff/ | sign-off configurations (the whole reference, and the drawn core alone), the locked limits and the open list |
-| doc/ | design description, review table, design notes, design runs, and the layout picture with its generator |
+| doc/ | design description, datasheet, review table, design notes, design runs, and the pictures with their generators |
