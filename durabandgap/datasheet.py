@@ -492,13 +492,17 @@ def corner_list(limits):
     return [corner["name"] for corner in limits["corner"]]
 
 
-def plot_tc(run, rows, limits):
-    row = rows["tc_box"]
-    figure, axes = new_figure()
-    folders = []
+def each_corner(run, row, limits, folders):
     for index, corner in enumerate(corner_list(limits)):
         (folder,) = run_folders(run, row, corner)
         folders.append(folder)
+        yield COLOURS[index], corner, folder
+
+
+def plot_tc(run, rows, limits):
+    figure, axes = new_figure()
+    folders = []
+    for colour, corner, folder in each_corner(run, rows["tc_box"], limits, folders):
         hot, (vref_hot,) = raw(folder / "tc_hot.raw", "v(vref)")
         cold, (vref_cold,) = raw(folder / "tc_cold.raw", "v(vref)")
         temperature = np.concatenate([cold, hot])
@@ -506,7 +510,7 @@ def plot_tc(run, rows, limits):
         order = np.argsort(temperature)
         tc = figure_at(run, "tc_box", corner)
         label = corner if tc is None else f"{corner}, {tc:.3g} ppm/C"
-        axes.plot(temperature[order], vref[order], color=COLOURS[index], marker=".", label=label)
+        axes.plot(temperature[order], vref[order], color=colour, marker=".", label=label)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
     axes.legend(fontsize=8)
@@ -517,15 +521,13 @@ def plot_psrr(run, rows, limits):
     row = rows["psrr"]
     figure, axes = new_figure()
     folders = []
-    for index, corner in enumerate(corner_list(limits)):
-        (folder,) = run_folders(run, row, corner)
-        folders.append(folder)
+    for colour, corner, folder in each_corner(run, row, limits, folders):
         frequency, (vref, vdd) = raw(folder / "psrr.raw", "v(vref)", "v(vdd)", complex_data=True)
         with np.errstate(divide="ignore"):
             rejection = 20 * np.log10(np.abs(vdd / vref))
         if not np.all(np.isfinite(rejection)):
             raise DatasheetError(f"{folder / 'psrr.raw'}: v(vref) is zero at some frequency")
-        axes.semilogx(frequency.real, rejection, color=COLOURS[index], label=corner)
+        axes.semilogx(frequency.real, rejection, color=colour, label=corner)
     if row.get("min") is not None:
         axes.axhline(row["min"], color="0.3", linestyle=":", linewidth=1,
                      label=f"limit {row['min']:g} dB")
@@ -536,17 +538,14 @@ def plot_psrr(run, rows, limits):
 
 
 def plot_startup(run, rows, limits, name, legend):
-    row = rows[name]
     figure, axes = new_figure()
     folders = []
-    for index, corner in enumerate(corner_list(limits)):
-        (folder,) = run_folders(run, row, corner)
-        folders.append(folder)
+    for colour, corner, folder in each_corner(run, rows[name], limits, folders):
         time, (vref, vdd) = raw(folder / "startup.raw", "v(vref)", "v(vdd)")
         settle = figure_at(run, name, corner)
         label = corner if settle is None else f"{corner}, settles at {settle:.0f} us"
         axes.plot(time * 1e6, vdd, color="0.55", linestyle="--", linewidth=0.8)
-        axes.plot(time * 1e6, vref, color=COLOURS[index], label=label)
+        axes.plot(time * 1e6, vref, color=colour, label=label)
     axes.plot([], [], color="0.55", linestyle="--", linewidth=0.8, label="VDD")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VREF, VDD (V)")
