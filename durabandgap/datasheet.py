@@ -607,7 +607,7 @@ def model_figures(run, limits):
             if corner is None or not folder.is_dir():
                 continue
             printed = {}
-            for log in ("run.log", "post.log"):
+            for log in ("command.log", "run.log", "post.log"):
                 if (folder / log).is_file():
                     for line in (folder / log).read_text(errors="replace").splitlines():
                         match = FIGURE_LINE.fullmatch(line.strip())
