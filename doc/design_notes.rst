@@ -292,6 +292,29 @@ power-up nor VDD at 10 kHz, and the gate-line copy with its filter is the only
 bias tried that does the second. A cascoded self-biased current, with the
 loops' damping set again at fast_hot, is the candidate.
 
+Start-up, attempt 8
+~~~~~~~~~~~~~~~~~~~
+
+The self-biased current of attempt 7 was cascoded on the side that sees VDD
+(a PMOS cascode on CASP with the diode taken at its drain, an NMOS cascode on
+CASN for the 8x device) and started by a 0.5/20 um PMOS from GA into its NMOS
+diode instead of a third dbg_startup, whose leakage into the mirror gate
+followed VDD when hot. PSRR at 10 kHz came to 43.7, 47.2 and 41.7 dB at typ,
+slow_cold and fast_hot, above the second cut's. Settling took 66.6 and 72.3 us
+at typ and slow_cold, and at fast_hot core A fell back to its off state after
+an overshoot to 0.98 V and stayed there, because the kick did not engage again
+when hot. Loop A's phase margin fell to 38.3 degrees at typ (41.7 degrees with
+no start-up at all), so the filtered GA copy was also damping loop A. The
+traces show what now sets the settling: both amplifiers' biases arrive at 10
+to 11 us while out1 is still high, the second-stage sinks pull GA down faster
+than the first stage can slew out1 (0.2 uA into 10 pF), core A overshoots with
+A2 near 0.95 V, and out1 cannot fall below the raised tail. The next attempt
+must limit that overshoot (a clamp on the gate line, or an order in which the
+first stage takes control before the sinks) and bring loop A back to 45
+degrees. The cascoded bias can stay, since it meets PSRR at every corner
+(design runs, schematic, 10 us ramp to 1.08 V; the 1 ms ramp and the phase
+margins at slow_cold and fast_hot were not run). The change was reverted.
+
 Misses recorded
 ---------------
 
@@ -343,6 +366,9 @@ Misses recorded
    * - startup_10us
      - 7, amplifiers biased from a self-biased current with its own start-up (Second cut, Start-up, attempt 7)
      - 57.9, 63.8 and 118 us, PSRR 22 dB, reverted
+   * - startup_10us
+     - 8, the same current cascoded, started from GA (Second cut, Start-up, attempt 8)
+     - 66.6 and 72.3 us, core A off at fast_hot, PSRR 41.7 to 47.2 dB, loop A 38.3 degrees, reverted
    * - line
      - second cut with the first cut's start-up
      - missed at fast_hot and -40 C, because the core has not started when the first step at
