@@ -741,18 +741,13 @@ def build(run, limits, pending, config_path=CONFIG):
     captions["datasheet_psrr.png"] = caption(
         run, config_path, "psrr", f"(psrr.raw) at {every}, {rows['psrr']['at']['vdd']:g} V",
         folders) + " PSRR is 20 log10 of ``|v(vdd)/v(vref)|``, and the row psrr reads it at 10 kHz."
-    plots["datasheet_startup_short.png"], folders = plot_startup(
-        run, rows, limits, "startup_10us", "lower right")
-    captions["datasheet_startup_short.png"] = caption(
-        run, config_path, "startup", f"(startup.raw) at {every}, with a "
-        f"{short['tramp'] * 1e6:g} us ramp to {short['vdd']:g} V", folders) + \
-        " The legend gives each corner's settling time to within 1 % from the same run."
-    plots["datasheet_startup_long.png"], folders = plot_startup(
-        run, rows, limits, "startup_1ms", "upper left")
-    captions["datasheet_startup_long.png"] = caption(
-        run, config_path, "startup", f"(startup.raw) at {every}, with a "
-        f"{long['tramp'] * 1e3:g} ms ramp to {long['vdd']:g} V", folders) + \
-        " The legend gives each corner's settling time to within 1 % from the same run."
+    ramps = [("datasheet_startup_short.png", "startup_10us", "lower right", f"{short['tramp'] * 1e6:g} us", short),
+             ("datasheet_startup_long.png", "startup_1ms", "upper left", f"{long['tramp'] * 1e3:g} ms", long)]
+    for image, name, legend, ramp, at in ramps:
+        plots[image], folders = plot_startup(run, rows, limits, name, legend)
+        captions[image] = caption(
+            run, config_path, "startup", f"(startup.raw) at {every}, with a {ramp} ramp to {at['vdd']:g} V",
+            folders) + " The legend gives each corner's settling time to within 1 % from the same run."
     plots["datasheet_mismatch.png"], folders, corner = plot_mismatch(run, rows, limits)
     captions["datasheet_mismatch.png"] = caption(
         run, config_path, "vref", f"(the {len(folders)} fixed-seed samples of the row vref_sigma, "
