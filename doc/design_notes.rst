@@ -315,6 +315,31 @@ degrees. The cascoded bias can stay, since it meets PSRR at every corner
 (design runs, schematic, 10 us ramp to 1.08 V; the 1 ms ramp and the phase
 margins at slow_cold and fast_hot were not run). The change was reverted.
 
+Start-up, attempt 9
+~~~~~~~~~~~~~~~~~~~
+
+Attempt 8's cascoded bias was kept, and each amplifier got three changes. An
+NMOS clamp (2/1 um) from VDD to the gate line, with its gate on the amplifier's
+positive input, stays off while running because the gate line sits above A2
+or B2, and conducts when a core overshoots and its A2 or B2 rises far above
+the gate line. The second-stage sink takes its gate through 1000 um of rppd
+and a 40 by 40 um cmim, so that the first stage takes control before the sinks
+pull the gate line down. The nulling resistor went from 30 to 300 um, which
+brought loop A's margin back. In design runs on the schematic (10 us ramp to
+1.08 V) VREF settled in 44.1, 49.1 and 47.2 us at typ, slow_cold and fast_hot,
+PSRR at 10 kHz was 43.9, 46.6 and 41.8 dB, and the phase margins were 56.2,
+60.8 and 49.2 degrees for loop A and 64.1, 67.3 and 62.4 degrees for loop B.
+VREF still peaked at 0.95 to 0.98 V. Neither the clamp alone nor the delayed
+sink alone settled within 50 us at every corner. On the extracted core the
+first sign-off run gave 44.4, 51.9 and 47.6 us, and a clamp of 5/1 um in
+place of 2/1 um brought slow_cold to 49.1 us (typ 44.4 us, fast_hot 47.5 us,
+startup bench with ``signoff sim``). This is the third cut, and its sign-off
+figures are in the README.
+
+The planted fault on RF's body went with RF. The bias pair's NMOS cascode
+with its gate on VDD instead of CASN takes its place, and gave 23.9 dB of PSRR
+at fast_hot in a design run, against 41.8 dB.
+
 Misses recorded
 ---------------
 
@@ -369,6 +394,9 @@ Misses recorded
    * - startup_10us
      - 8, the same current cascoded, started from GA (Second cut, Start-up, attempt 8)
      - 66.6 and 72.3 us, core A off at fast_hot, PSRR 41.7 to 47.2 dB, loop A 38.3 degrees, reverted
+   * - startup_10us
+     - 9, attempt 8 with a gate-line clamp, a delayed sink bias and RZ at 300 um (Second cut, Start-up, attempt 9)
+     - 44.1, 49.1 and 47.2 us in design runs; with the clamp at 5/1 um met on the extracted core, kept as the third cut
    * - line
      - second cut with the first cut's start-up
      - missed at fast_hot and -40 C, because the core has not started when the first step at
