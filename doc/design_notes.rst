@@ -340,6 +340,17 @@ The planted fault on RF's body went with RF. The bias pair's NMOS cascode
 with its gate on VDD instead of CASN takes its place, and gave 23.9 dB of PSRR
 at fast_hot in a design run, against 41.8 dB.
 
+Model's amplifier bench on the third cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's crossing record stopped at fast_hot with no running point of
+core A at 0 C. The amplifier bench (``bench/model/loops.cir``) had started its
+temperature sweep at 25 C from an operating point in which the amplifiers'
+self-biased current was off, so that one point gave an offset of -580 mV and
+the fitted polynomial carried the error to 0 C. Nodesets on the bias pair did
+not help. Each sweep now starts one step beyond 25 C and drops its first
+point, after which every point agrees with its neighbours.
+
 Misses recorded
 ---------------
 

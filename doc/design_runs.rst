@@ -204,6 +204,82 @@ Amplifier A's first stage gives about 60 % of the noise, its PMOS loads more
 than its input pair. The loads (W 5 um, L 20 um) are the next step towards the
 stretch row's 400 uVrms.
 
+Third cut at the crossings
+--------------------------
+
+The start-up bench (10 us ramp to 1.08 V) and the line bench ran once at the
+ten crossings on the third cut's schematic netlists. The tc bench and the
+1 ms ramps were not rerun at the crossings on the third cut.
+
+.. code-block:: sh
+
+   X=ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs,ff_hot_low_supply,ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
+   signoff sim bench/design/design.toml startup --corner $X --schematic --at tramp=1e-5 -j 2 --out build/design_runs/startup_crossings3
+   signoff sim bench/design/design.toml line --corner $X --schematic -j 2 --out build/design_runs/line_crossings3
+
+.. list-table:: Line and start-up after a 10 us ramp to 1.08 V (third cut)
+   :header-rows: 1
+
+   * - Corner
+     - Line (mV)
+     - Settling (us)
+     - Final VREF (mV)
+     - VREF peak (mV)
+   * - ss_cold_hbtwcs_resbcs
+     - 0.26
+     - 46.5
+     - 553.85
+     - 969
+   * - ss_cold_hbtbcs_reswcs
+     - 0.34
+     - 49.1
+     - 545.78
+     - 979
+   * - ff_hot_low_supply
+     - 0.10
+     - 47.0
+     - 550.43
+     - 950
+   * - ff_hot_hbtwcs_resbcs
+     - 0.10
+     - 45.8
+     - 560.34
+     - 948
+   * - ss_cold_fast_passives
+     - 0.31
+     - 50.9
+     - 548.28
+     - 970
+   * - ff_hot_slow_passives
+     - 0.10
+     - 40.0
+     - 555.23
+     - 954
+   * - sf_cold
+     - 0.27
+     - 45.8
+     - 550.40
+     - 976
+   * - sf_hot
+     - 0.19
+     - 45.1
+     - 550.82
+     - 950
+   * - fs_cold
+     - 0.15
+     - 45.7
+     - 549.09
+     - 973
+   * - fs_hot
+     - 0.15
+     - 47.0
+     - 547.33
+     - 951
+
+Line holds within 0.34 mV at every crossing, and fs_cold now starts before
+the first step. Nine crossings settle within 50 us, and ss_cold_fast_passives
+misses by 0.9 us (listed). VREF still peaks near 1 V at every crossing.
+
 Second cut at the crossings
 ---------------------------
 
