@@ -142,7 +142,7 @@ amplifiers' sinks (Design notes, attempts 6 to 9).
 
 Each amplifier's second-stage sink takes its gate through 1000 um of rppd and
 a 40 by 40 um cmim, so the first stage takes control before the sink pulls the
-gate line down. An NMOS clamp (5/1 um) from VDD to the gate line, gated by the
+gate line down. An NMOS clamp (2/1 um) from VDD to the gate line, gated by the
 amplifier's positive input, stays off while running (the gate line sits above
 A2 or B2) and stops the gate line from falling far when a core overshoots at
 power-up. The nulling resistor is 300 um, for a phase margin near 50 degrees at

@@ -333,8 +333,12 @@ VREF still peaked at 0.95 to 0.98 V. Neither the clamp alone nor the delayed
 sink alone settled within 50 us at every corner. On the extracted core the
 first sign-off run gave 44.4, 51.9 and 47.6 us, and a clamp of 5/1 um in
 place of 2/1 um brought slow_cold to 49.1 us (typ 44.4 us, fast_hot 47.5 us,
-startup bench with ``signoff sim``). This is the third cut, and its sign-off
-figures are in the README.
+startup bench with ``signoff sim``). With the 5/1 um clamp the whole
+circuit's DC temperature sweep at typ (tc bench and the model's reference
+sweep) then stalled in dynamic gmin stepping for about 20 minutes a sweep, with
+a NaN in the npn13G2 self-heating, in the clean-clone CI run. The clamp went
+back to 2/1 um, and the row stays open at 51.9 us. This is the third cut, and
+its sign-off figures are in the README.
 
 The planted fault on RF's body went with RF. The bias pair's NMOS cascode
 with its gate on VDD instead of CASN takes its place, and gave 23.9 dB of PSRR
@@ -407,7 +411,7 @@ Misses recorded
      - 66.6 and 72.3 us, core A off at fast_hot, PSRR 41.7 to 47.2 dB, loop A 38.3 degrees, reverted
    * - startup_10us
      - 9, attempt 8 with a gate-line clamp, a delayed sink bias and RZ at 300 um (Second cut, Start-up, attempt 9)
-     - 44.1, 49.1 and 47.2 us in design runs; with the clamp at 5/1 um met on the extracted core, kept as the third cut
+     - 44.4, 51.9 and 47.6 us on the extracted core, kept as the third cut (a 5/1 um clamp gave 49.1 us but stalled the DC temperature sweep)
    * - line
      - second cut with the first cut's start-up
      - missed at fast_hot and -40 C, because the core has not started when the first step at

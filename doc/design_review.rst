@@ -221,7 +221,8 @@ and the run or test that covers it.
 The third cut changed the amplifiers' bias and added the gate-line clamp and
 the delayed sink, so it was reviewed the same way, by a reviewer who took no
 part in it and was given the specification, the plan and the change. The
-reviewer ran ngspice decks of the schematic netlists at the signed-off corners
+reviewer ran ngspice decks of the schematic netlists (with the gate-line clamp
+at 5/1 um, which later went back to 2/1 um) at the signed-off corners
 and two crossings, with three mismatch seeds at slow_cold, and did not run the
 extracted core, TC, line, noise or the full mismatch set.
 
@@ -248,8 +249,9 @@ extracted core, TC, line, noise or the full mismatch set.
    * - Settling at slow_cold is within 0.7 to 1.3 us of the 50 us limit, and mismatch seeds
        moved it between 46.6 and 49.3 us.
      - medium
-     - None yet. The row is met at the three corners on the extracted core. One crossing
-       (ss_cold_fast_passives) gives 50.9 us and is listed in signoff/pending.
+     - Open. With the 2/1 um clamp that stands, slow_cold gives 51.9 us on the extracted core,
+       and one crossing (ss_cold_fast_passives) gave 50.9 us with the 5/1 um clamp. Listed in
+       signoff/pending.
      - ``make startup``, the crossing design runs.
 
 The reviewer found the self-biased current started in every transient run

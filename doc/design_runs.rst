@@ -208,8 +208,10 @@ Third cut at the crossings
 --------------------------
 
 The start-up bench (10 us ramp to 1.08 V) and the line bench ran once at the
-ten crossings on the third cut's schematic netlists. The tc bench and the
-1 ms ramps were not rerun at the crossings on the third cut.
+ten crossings on the third cut's schematic netlists, with the gate-line clamp
+at 5/1 um. The clamp went back to 2/1 um afterwards (Design notes), and these
+runs were not repeated with it. The tc bench and the 1 ms ramps were not rerun
+at the crossings on the third cut.
 
 .. code-block:: sh
 

@@ -128,7 +128,7 @@ so the first stage
 takes control first} 830 160 0 0 0.2 0.2 {}
 T {with RD, about 0.5 us} 690 245 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -120 0 0 {name=MCL model=sg13_lv_nmos spiceprefix=X w=5u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -120 0 0 {name=MCL model=sg13_lv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
 T {gate-line clamp, off while running
 (OUT above INP), catches the
 overshoot at power-up} 1140 -250 0 0 0.2 0.2 {}
