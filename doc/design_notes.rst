@@ -319,41 +319,29 @@ Start-up, attempt 9
 ~~~~~~~~~~~~~~~~~~~
 
 Attempt 8's cascoded bias was kept, and each amplifier got three changes. An
-NMOS clamp (2/1 um) from VDD to the gate line, with its gate on the amplifier's
-positive input, stays off while running because the gate line sits above A2
-or B2, and conducts when a core overshoots and its A2 or B2 rises far above
-the gate line. The second-stage sink takes its gate through 1000 um of rppd
-and a 40 by 40 um cmim, so that the first stage takes control before the sinks
-pull the gate line down. The nulling resistor went from 30 to 300 um, which
-brought loop A's margin back. In design runs on the schematic (10 us ramp to
-1.08 V) VREF settled in 44.1, 49.1 and 47.2 us at typ, slow_cold and fast_hot,
-PSRR at 10 kHz was 43.9, 46.6 and 41.8 dB, and the phase margins were 56.2,
-60.8 and 49.2 degrees for loop A and 64.1, 67.3 and 62.4 degrees for loop B.
-VREF still peaked at 0.95 to 0.98 V. Neither the clamp alone nor the delayed
-sink alone settled within 50 us at every corner. On the extracted core the
-first sign-off run gave 44.4, 51.9 and 47.6 us, and a clamp of 5/1 um in
-place of 2/1 um brought slow_cold to 49.1 us (typ 44.4 us, fast_hot 47.5 us,
-startup bench with ``signoff sim``). With the 5/1 um clamp the whole
-circuit's DC temperature sweep at typ (tc bench and the model's reference
-sweep) then stalled in dynamic gmin stepping for about 20 minutes a sweep, with
-a NaN in the npn13G2 self-heating, in the clean-clone CI run. The clamp went
-back to 2/1 um, and the row stays open at 51.9 us. This is the third cut, and
-its sign-off figures are in the README.
+NMOS clamp (2/1 um) from VDD to the gate line, with its gate on the
+amplifier's positive input, stays off while running because the gate line
+sits above A2 or B2, and conducts when a core overshoots. The second-stage
+sink took its gate through 1000 um of rppd and a 40 by 40 um cmim, so that the
+first stage takes control before the sinks pull the gate line down, and the
+nulling resistor went from 30 to 300 um. In design runs on the schematic
+(10 us ramp to 1.08 V) VREF settled in 44.1, 49.1 and 47.2 us at typ,
+slow_cold and fast_hot, PSRR was 43.9, 46.6 and 41.8 dB, and the phase margins
+were 56.2, 60.8 and 49.2 degrees (loop A). A sign-off run on the extracted core
+met every row but settling at slow_cold (51.9 us), and a 5/1 um clamp brought
+that to 49.1 us. A review of the change by a reviewer who took no part in it
+found no binding row broken, the power-up peak still near 1 V, and loop A's
+margin at fast_hot below the plan's 55 degrees.
 
-The planted fault on RF's body went with RF. The bias pair's NMOS cascode
-with its gate on VDD instead of CASN takes its place, and gave 23.9 dB of PSRR
-at fast_hot in a design run, against 41.8 dB.
-
-Model's amplifier bench on the third cut
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The model's crossing record stopped at fast_hot with no running point of
-core A at 0 C. The amplifier bench (``bench/model/loops.cir``) had started its
-temperature sweep at 25 C from an operating point in which the amplifiers'
-self-biased current was off, so that one point gave an offset of -580 mV and
-the fitted polynomial carried the error to 0 C. Nodesets on the bias pair did
-not help. Each sweep now starts one step beyond 25 C and drops its first
-point, after which every point agrees with its neighbours.
+The change was reverted. In the clean-clone CI runs the whole circuit's
+operating point at typ stalled in dynamic gmin stepping for more than 15
+minutes, in the tc bench with the 5/1 um clamp (with a NaN in the npn13G2
+self-heating) and in the stab bench with the 2/1 um clamp, where the second
+cut finds it in about a minute. The runs that had passed used netlists with the
+same devices in another order, so the operating point of the third cut
+depends on the netlist order. Nodesets on the bias pair's nodes are the next
+step, with the amplifier bench of the model, whose sweep start at 25 C also
+landed once with the self-biased current off.
 
 Misses recorded
 ---------------
@@ -411,7 +399,7 @@ Misses recorded
      - 66.6 and 72.3 us, core A off at fast_hot, PSRR 41.7 to 47.2 dB, loop A 38.3 degrees, reverted
    * - startup_10us
      - 9, attempt 8 with a gate-line clamp, a delayed sink bias and RZ at 300 um (Second cut, Start-up, attempt 9)
-     - 44.4, 51.9 and 47.6 us on the extracted core, kept as the third cut (a 5/1 um clamp gave 49.1 us but stalled the DC temperature sweep)
+     - 44.4, 51.9 and 47.6 us on the extracted core; the operating point at typ stalled in CI, reverted
    * - line
      - second cut with the first cut's start-up
      - missed at fast_hot and -40 C, because the core has not started when the first step at
