@@ -18,10 +18,17 @@ iprobea 0 outa dc 0 ac {probe_ia}
 vprobeb outb gb dc 0 ac {probe_vb}
 iprobeb 0 outb dc 0 ac {probe_ib}
 .param probe_va=0 probe_ia=0 probe_vb=0 probe_ib=0
-.nodeset v(ga)={vdd-0.44} v(gb)={vdd-0.44} v(vref)=0.55 v(casp)={vdd-0.62}
-.nodeset v(a1)=0.58 v(a2)=0.58 v(b1)=0.63 v(b2)=0.63
+* a start for the operating point near the running state at ns_t degrees C
+.param ns_t=27 ns_dt={ns_t-27}
+.nodeset v(ga)={vdd-0.437+1.0e-3*ns_dt} v(gb)={vdd-0.437+1.0e-3*ns_dt} v(vref)=0.55
+.nodeset v(a1)={0.580-1.7e-3*ns_dt} v(a2)={0.580-1.7e-3*ns_dt} v(b1)={0.633-1.6e-3*ns_dt} v(b2)={0.633-1.6e-3*ns_dt}
+.nodeset v(casp)={vdd-0.611+0.72e-3*ns_dt} v(casn)={0.610-1.3e-3*ns_dt}
+.nodeset v(xbias.pm)={vdd-0.437+0.7e-3*ns_dt} v(xbias.nm)={0.221-0.85e-3*ns_dt} v(iba)={0.635-0.75e-3*ns_dt} v(ibb)={0.635-0.75e-3*ns_dt}
 
 .control
+* the nodesets at this run's temperature
+alterparam ns_t = $temp
+reset
 op
 let vref_op_mv = v(vref) * 1000
 echo "vref_op_mv = $&vref_op_mv"

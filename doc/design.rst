@@ -67,16 +67,16 @@ Blocks
    * - dbg_amp (two)
      - xschem/dbg_amp.sch
      - NMOS input pair (W 20 um, L 40 um), PMOS mirror load, PMOS common-source second stage
-       from VDD with a cascoded NMOS sink, 10 pF cmim Miller capacitor with an rppd nulling
-       resistor
+       from VDD with a cascoded NMOS sink whose bias is delayed by an RC, 10 pF cmim Miller
+       capacitor with an rppd nulling resistor, and a gate-line clamp
    * - dbg_startup (two)
      - xschem/dbg_startup.sch
      - senses its gate line through a 1/8 copy into an rppd, and pulls the gate line low
        until the copy passes an NMOS threshold
    * - dbg_bias
      - xschem/dbg_bias.sch
-     - the CASP stack that follows VDD, the CASN replica, and the degenerated bias copies of
-       core A for both amplifiers, amplifier A's through a 2 MOhm, 10 pF low-pass
+     - the CASP stack that follows VDD, the CASN replica, and the amplifiers' bias from a
+       cascoded self-biased current
 
 The leaf schematics are drawn in xschem as wired circuits, with the reason for
 each size beside the device. The junction arrays and the ladders are vector
@@ -101,7 +101,7 @@ by ``layout/dbg_core.tcl`` in Magic (``make layout``).
      - NMOS cascode gate, a replica of the sink's cascode and unit, so the sink's output
        drain follows its input
    * - IBA, IBB
-     - amplifier bias currents, from degenerated copies of core A
+     - amplifier bias currents, copies of the bias block's own cascoded current
 
 Mirrors and supply rejection
 ----------------------------
@@ -116,9 +116,11 @@ supply. V_M is 0.15 to 0.19 V over the corners, and the cascodes keep at least
 The gate lines follow VDD through the amplifiers' PMOS second stages. Two
 details set how well. The second stage's NMOS sink is cascoded, because its
 output conductance against the full supply ripple moved the gate line by
--43 dB. The rppd resistors on VDD-referenced nodes (RF, RSA, RSB, RSH) sit over
-an NWell at VDD, because the body capacitance of RF to the substrate pulled
-amplifier A's filtered bias towards ground and cost 20 dB of rejection.
+-43 dB. The amplifiers' bias must not follow VDD either, because each sink
+passes its ripple to its gate line. A resistor bias (160 %/V) gave 8 dB, a
+plain self-biased pair 22 dB, and the cascoded pair gives 42 to 47 dB. RSH, on
+a VDD-referenced node, sits over an NWell at VDD, because a body at the
+substrate couples the node to ground (RF of the second cut lost 20 dB so).
 
 The NMOS sink runs its input device as a plain diode and cascodes only the
 output. CASN is a stack of the cascode and the unit as replicas at their own
@@ -129,19 +131,31 @@ when hot (Design notes).
 Loops and start-up
 ------------------
 
-Both amplifiers are biased from core A, so amplifier B runs while core B is
-off. Each bias copy has 200 kOhm in its source, which caps the bias near 3 uA.
-Without that cap the amplifiers' sinks, which follow GA, held a second state
-at 850 uA. Amplifier A's copy takes its gate through an 8 kHz low-pass,
-because its second-stage sink would otherwise follow its own output near the
-loop's crossover. The injection copies are drawn at L = 2.33 um rather than
-7 um, which takes two thirds of their gate area off GA and brings loop A's
-phase margin from 42 to 50 degrees.
+Both amplifiers are biased from a current of their own, a cascoded 1:8 NMOS
+pair in weak inversion over a PMOS mirror at the units' density, with 166 kOhm
+of rppd (about 0.43 uA at typ). Its cascodes take CASP and CASN, so the bias
+does not follow VDD, and a 0.5/20 um PMOS from GA starts it once core A has
+been kicked. Earlier cuts took the bias from core A's gate line through a
+2 MOhm, 10 pF low-pass, which held PSRR but left amplifier A without bias for
+about 25 us after power-up and a slow mode of about 20 us through both
+amplifiers' sinks (Design notes, attempts 6 to 9).
+
+Each amplifier's second-stage sink takes its gate through 1000 um of rppd and
+a 40 by 40 um cmim, so the first stage takes control before the sink pulls the
+gate line down. An NMOS clamp (5/1 um) from VDD to the gate line, gated by the
+amplifier's positive input, stays off while running (the gate line sits above
+A2 or B2) and stops the gate line from falling far when a core overshoots at
+power-up. The nulling resistor is 300 um, for a phase margin near 50 degrees at
+fast_hot. The injection copies are drawn at L = 2.33 um rather than 7 um,
+which takes two thirds of their gate area off GA.
 
 Each start-up pulls its own gate line low until its sense copy passes a
-threshold near 0.65 of the running current at -40 C. This start-up is the
-first cut's and is too slow for the specification's settling rows (Design
-notes).
+threshold near 0.65 of the running current at -40 C. VREF still rises to about
+1 V for some 25 us after a fast power-up. Each first stage must then move out1,
+the gate of a 2400 um2 second stage and one side of the 10 pF Miller capacitor,
+by about 0.13 V with a tail of about 0.2 uA, and until it has both gate lines
+sit some 60 mV low, so both cores run well above their current and VREF rests
+near the cascode's limit (Design notes, attempt 10).
 
 Benches
 -------
@@ -153,8 +167,7 @@ Benches
      - analysis
      - figures
    * - bench/tc.cir
-     - two DC temperature sweeps from 25 C, to 125 and to -40 C, from nodesets on the gate
-       lines, CASP, the branch nodes and VREF
+     - two DC temperature sweeps from 25 C, to 125 and to -40 C
      - tc_ppm (box method), VREF at 25 C
    * - bench/vref.cir (benches vref and idd)
      - 10 us supply ramp, VREF and the supply current averaged from 250 to 300 us
@@ -180,7 +193,15 @@ Benches
      - vref_err_mv, the fitted parts, sigma_pct and noise_uvrms (estimates)
 
 The benches with a supply ramp feed the supply through 10 Ohm, and every bench
-loads VREF with 2 pF. The settling time counts from t = 0 to the last exit from
+loads VREF with 2 pF. The DC and AC benches (tc, psrr, stab, noise and the
+model's reference) start their operating point from nodesets on the gate lines,
+CASP, CASN, the four branch nodes, the bias pair, the amplifiers' bias inputs
+and VREF, each a straight line in the temperature ns_t through the running
+values at typ, slow_cold and fast_hot. The psrr, stab and noise benches set
+ns_t to the run's temperature (``$temp``) and reset the circuit before their
+first analysis; the tc sweeps start at 25 C, near ns_t's default of 27 C.
+
+The settling time counts from t = 0 to the last exit from
 a 1 % band around the final VREF, and no settling time is given unless the
 final VREF lies within 528 to 572 mV.
 

@@ -319,29 +319,98 @@ Start-up, attempt 9
 ~~~~~~~~~~~~~~~~~~~
 
 Attempt 8's cascoded bias was kept, and each amplifier got three changes. An
-NMOS clamp (2/1 um) from VDD to the gate line, with its gate on the
-amplifier's positive input, stays off while running because the gate line
-sits above A2 or B2, and conducts when a core overshoots. The second-stage
-sink took its gate through 1000 um of rppd and a 40 by 40 um cmim, so that the
-first stage takes control before the sinks pull the gate line down, and the
-nulling resistor went from 30 to 300 um. In design runs on the schematic
-(10 us ramp to 1.08 V) VREF settled in 44.1, 49.1 and 47.2 us at typ,
-slow_cold and fast_hot, PSRR was 43.9, 46.6 and 41.8 dB, and the phase margins
-were 56.2, 60.8 and 49.2 degrees (loop A). A sign-off run on the extracted core
-met every row but settling at slow_cold (51.9 us), and a 5/1 um clamp brought
-that to 49.1 us. A review of the change by a reviewer who took no part in it
-found no binding row broken, the power-up peak still near 1 V, and loop A's
-margin at fast_hot below the plan's 55 degrees.
+NMOS clamp (2/1 um) from VDD to the gate line, with its gate on the amplifier's
+positive input, stays off while running because the gate line sits above A2
+or B2, and conducts when a core overshoots and its A2 or B2 rises far above
+the gate line. The second-stage sink takes its gate through 1000 um of rppd
+and a 40 by 40 um cmim, so that the first stage takes control before the sinks
+pull the gate line down. The nulling resistor went from 30 to 300 um, which
+brought loop A's margin back. In design runs on the schematic (10 us ramp to
+1.08 V) VREF settled in 44.1, 49.1 and 47.2 us at typ, slow_cold and fast_hot,
+PSRR at 10 kHz was 43.9, 46.6 and 41.8 dB, and the phase margins were 56.2,
+60.8 and 49.2 degrees for loop A and 64.1, 67.3 and 62.4 degrees for loop B.
+VREF still peaked at 0.95 to 0.98 V. Neither the clamp alone nor the delayed
+sink alone settled within 50 us at every corner. On the extracted core the
+first sign-off run gave 44.4, 51.9 and 47.6 us, and a clamp of 5/1 um in
+place of 2/1 um brought slow_cold to 49.1 us (typ 44.4 us, fast_hot 47.5 us,
+startup bench with ``signoff sim``). With the 5/1 um clamp the whole
+circuit's DC temperature sweep at typ (tc bench and the model's reference
+sweep) then stalled in dynamic gmin stepping for about 20 minutes a sweep, with
+a NaN in the npn13G2 self-heating, in the clean-clone CI run; with the 2/1 um
+clamp the stab bench stalled the same way. The third cut was reverted, and its
+cause is in the next section. With the nodesets mended the third cut stands
+with the 5/1 um clamp, and its sign-off figures are in the README.
 
-The change was reverted. In the clean-clone CI runs the whole circuit's
-operating point at typ stalled in dynamic gmin stepping for more than 15
-minutes, in the tc bench with the 5/1 um clamp (with a NaN in the npn13G2
-self-heating) and in the stab bench with the 2/1 um clamp, where the second
-cut finds it in about a minute. The runs that had passed used netlists with the
-same devices in another order, so the operating point of the third cut
-depends on the netlist order. Nodesets on the bias pair's nodes are the next
-step, with the amplifier bench of the model, whose sweep start at 25 C also
-landed once with the self-biased current off.
+The planted fault on RF's body went with RF. The bias pair's NMOS cascode
+with its gate on VDD instead of CASN takes its place, and gave 23.9 dB of PSRR
+at fast_hot in a design run, against 41.8 dB.
+
+Operating points at the run's temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The third cut's self-biased amplifier current has a state with no
+current, and the benches gave it no nodeset, so the first operating point
+started with both amplifiers unbiased. The npn13G2 self-heating returns a NaN
+in the first Newton iteration (at typ also with nodesets on all 1674 nodes at
+their running values), so every operating point of the whole circuit goes
+through dynamic gmin stepping, and how long that takes depended on the
+netlist's order and the nodesets: 6 s to 3 minutes for one operating point at
+typ over two orders and five nodeset sets, and more than 15 minutes in the CI
+runs. The benches' nodesets were also fixed
+values for 27 C, and at 125 C the branch nodes lie 170 mV lower (A1 0.41 V
+against 0.58 V): at fast_hot the stab run took 503 s and the noise run 833 s
+(``signoff sim``, extracted core).
+
+Fix. The benches set nodesets on the bias pair (pm, nm) and the amplifiers'
+bias inputs as well, and every nodeset is a straight line in the temperature
+ns_t through the running values at typ, slow_cold and fast_hot; psrr, stab and
+noise set ns_t to the run's temperature with ``alterparam`` and reset. One
+operating point then took 5.0, 1.5 and 6.3 s at typ, slow_cold and fast_hot,
+and the same in the reversed netlist order (scratch decks of the stab circuit);
+at slow_cold Newton converges without gmin stepping. The stab bench takes 43,
+25 and 51 s and the noise bench 49, 31 and 79 s at the three corners
+(``signoff sim``, extracted core). A shunt of 1 TOhm on every node, or fixed
+gmin steps, or a transient operating point (``optran``) did not help: the first
+moved VREF by 0.13 mV and stayed slow, the second failed at fast_hot, the third
+stopped with a time step too small.
+
+Start-up, attempt 10
+~~~~~~~~~~~~~~~~~~~~
+
+Probes of the third cut at slow_cold (10 us ramp to 1.08 V, extracted core)
+show what holds VREF near 0.97 V from 12 to 35 us: both gate lines sit 50 to
+60 mV below their running value, so both cores run at about twice their
+current, while each first stage moves out1 from 0.73 to 0.60 V. The first
+stage's tail is about 0.2 uA, and out1 carries the gate of the 120/20 um second
+stage (24 fingers of the load) and one side of the 10 pF Miller capacitor.
+With the second stage at 30/5 um (the same W/L, a sixteenth of the gate area)
+the startup bench gave 30.3, 34.9 and 36.6 us at typ, slow_cold and fast_hot,
+with VREF peaking at 567, 640 and 782 mV (1 ms ramp: 679, 775 and 549 mV); the
+phase margins rose to 76.0, 78.3 and 72.6 degrees (loop A) and 79.3, 81.5 and
+77.2 degrees (loop B), PSRR to 51.0, 48.8 and 49.9 dB, and the noise fell to
+919, 933 and 926 uVrms (``signoff sim``, extracted core). Box TC however rose to
+29.6, 10.8 and 41.4 ppm/C, and VREF at 27 C moved to 547.4, 550.5 and
+542.9 mV. The amplifiers' offset at fast_hot fell from 1.21 to 0.10 mV (probe
+deck), so most of the third cut's offset comes with its large second stage.
+The core's trim (R0A, b, R_out) was fitted with that offset in place, and with
+the 30/5 um stage VREF at typ tilts by -14 uV/K and falls 1.1 mV from 95 to
+125 C, a fall that the third cut does not show. Second stages of 40/20 and
+60/20 um (the load's length, fewer fingers, each sink cut in proportion) gave
+50.7 and 44.4 us at slow_cold and peaks of 944 and 971 mV, against 49.1 us
+and 979 mV, so a smaller stage at the load's length barely moves the peak.
+The change was not kept; it needs the core's trim fitted again without the
+offset, which changes the drawn core.
+
+Model's amplifier bench on the third cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's crossing record stopped at fast_hot with no running point of
+core A at 0 C. The amplifier bench (``bench/model/loops.cir``) had started its
+temperature sweep at 25 C from an operating point in which the amplifiers'
+self-biased current was off, so that one point gave an offset of -580 mV and
+the fitted polynomial carried the error to 0 C. Nodesets on the bias pair did
+not help. Each sweep now starts one step beyond 25 C and drops its first
+point, after which every point agrees with its neighbours.
 
 Misses recorded
 ---------------
@@ -399,7 +468,10 @@ Misses recorded
      - 66.6 and 72.3 us, core A off at fast_hot, PSRR 41.7 to 47.2 dB, loop A 38.3 degrees, reverted
    * - startup_10us
      - 9, attempt 8 with a gate-line clamp, a delayed sink bias and RZ at 300 um (Second cut, Start-up, attempt 9)
-     - 44.4, 51.9 and 47.6 us on the extracted core; the operating point at typ stalled in CI, reverted
+     - 44.4, 51.9 and 47.6 us on the extracted core with a 2/1 um clamp; 44.4, 49.1 and 47.5 us with the 5/1 um clamp, kept as the third cut
+   * - startup_10us
+     - 10, third cut with the second stage at 30/5 um (Second cut, Start-up, attempt 10)
+     - 30.3, 34.9 and 36.6 us, VREF peaks 567 to 782 mV, but box TC 29.6 and 41.4 ppm/C at typ and fast_hot, not kept
    * - line
      - second cut with the first cut's start-up
      - missed at fast_hot and -40 C, because the core has not started when the first step at

@@ -217,3 +217,48 @@ and the run or test that covers it.
      - Open. A clamp released a fixed time after both start-ups let go was built and failed
        through the filter bypass (Design notes). Listed in signoff/pending.
      - ``make startup``, whose measurement now prints vref_peak_mv.
+
+The third cut changed the amplifiers' bias and added the gate-line clamp and
+the delayed sink, so it was reviewed the same way, by a reviewer who took no
+part in it and was given the specification, the plan and the change. The
+reviewer ran ngspice decks of the schematic netlists (with the gate-line clamp
+at 5/1 um, as it stands) at the signed-off corners
+and two crossings, with three mismatch seeds at slow_cold, and did not run the
+extracted core, TC, line, noise or the full mismatch set.
+
+.. list-table:: Cases of the review of the third cut
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - VREF stays at 0.93 to 0.98 V from 12 to 30 us after a 10 us ramp at slow_cold, and
+       peaks at 0.95 to 1.18 V over the corners and supplies (0.78 V after a 1 ms ramp).
+     - high
+     - Open. The first stages slew out1 with about 0.2 uA while both gate lines sit low; a
+       second stage of a sixteenth of the gate area brought the peaks to 567 to 782 mV but
+       moved the TC out of its limit (Design notes, attempt 10). Listed in signoff/pending.
+     - ``make startup``, whose measurement prints vref_peak_mv.
+   * - Loop A's phase margin is 49.2 degrees at fast_hot and 1.08 V, below the plan's
+       55 degrees (the limit is 45).
+     - low
+     - None. The sink's RC corner (about 127 kHz) lies above the crossover, so it gives little
+       isolation there. The margin meets the limit at every corner.
+     - The stab bench at the three corners.
+   * - Settling at slow_cold is within 0.7 to 1.3 us of the 50 us limit, and mismatch seeds
+       moved it between 46.6 and 49.3 us.
+     - medium
+     - Partly. The row is met at slow_cold on the extracted core with the 5/1 um clamp
+       (README), with about 1 us to spare; one crossing (ss_cold_fast_passives) gave 50.9 us
+       and is listed in signoff/pending.
+     - ``make startup``, the crossing design runs.
+
+The reviewer found the self-biased current started in every transient run
+(its diode current reached 196 nA by 12 us at slow_cold, with CASN not yet
+valid), the clamps off in steady state (at most 2.96 nA against 388 nA of
+amplifier bias, at the fs crossing with a mismatch seed), PSRR of 41.9 to
+48.9 dB with MPJ's path moving it by less than 0.5 dB, and 49.0 uA of supply
+current at typ.
+

@@ -204,6 +204,83 @@ Amplifier A's first stage gives about 60 % of the noise, its PMOS loads more
 than its input pair. The loads (W 5 um, L 20 um) are the next step towards the
 stretch row's 400 uVrms.
 
+Third cut at the crossings
+--------------------------
+
+The start-up bench (10 us ramp to 1.08 V) and the line bench ran once at the
+ten crossings on the third cut's schematic netlists, with the gate-line clamp
+at 5/1 um as it stands. The tc bench and the 1 ms ramps were not rerun at the
+crossings on the third cut.
+
+.. code-block:: sh
+
+   X=ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs,ff_hot_low_supply,ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
+   signoff sim bench/design/design.toml startup --corner $X --schematic --at tramp=1e-5 -j 2 --out build/design_runs/startup_crossings3
+   signoff sim bench/design/design.toml line --corner $X --schematic -j 2 --out build/design_runs/line_crossings3
+
+.. list-table:: Line and start-up after a 10 us ramp to 1.08 V (third cut)
+   :header-rows: 1
+
+   * - Corner
+     - Line (mV)
+     - Settling (us)
+     - Final VREF (mV)
+     - VREF peak (mV)
+   * - ss_cold_hbtwcs_resbcs
+     - 0.26
+     - 46.5
+     - 553.85
+     - 969
+   * - ss_cold_hbtbcs_reswcs
+     - 0.34
+     - 49.1
+     - 545.78
+     - 979
+   * - ff_hot_low_supply
+     - 0.10
+     - 47.0
+     - 550.43
+     - 950
+   * - ff_hot_hbtwcs_resbcs
+     - 0.10
+     - 45.8
+     - 560.34
+     - 948
+   * - ss_cold_fast_passives
+     - 0.31
+     - 50.9
+     - 548.28
+     - 970
+   * - ff_hot_slow_passives
+     - 0.10
+     - 40.0
+     - 555.23
+     - 954
+   * - sf_cold
+     - 0.27
+     - 45.8
+     - 550.40
+     - 976
+   * - sf_hot
+     - 0.19
+     - 45.1
+     - 550.82
+     - 950
+   * - fs_cold
+     - 0.15
+     - 45.7
+     - 549.09
+     - 973
+   * - fs_hot
+     - 0.15
+     - 47.0
+     - 547.33
+     - 951
+
+Line holds within 0.34 mV at every crossing, and fs_cold now starts before
+the first step. Nine crossings settle within 50 us, and ss_cold_fast_passives
+misses by 0.9 us (listed). VREF still peaks near 1 V at every crossing.
+
 Second cut at the crossings
 ---------------------------
 
@@ -306,38 +383,45 @@ Model records
 
 The long records run in the model (``durabandgap/model.py``), whose parts are
 fitted at each corner from block simulations of the schematic cells. They are
-make targets and took about 30 s together.
+make targets and took under a minute together. The figures are those of the
+third cut.
 
 .. code-block:: sh
 
    make model-grid model-mc model-crossings
 
-.. list-table:: Model records on the schematic cells
+.. list-table:: Model records on the schematic cells (third cut)
    :header-rows: 1
 
    * - record
      - result
    * - VREF(T) at typ, 1 K steps, -40 to 125 C, 1.2 V
-     - box TC 10.34 ppm/C, 549.775 mV at 27 C, highest 549.778 mV at 39 C, lowest 548.840 mV at 121 C
+     - box TC 8.91 ppm/C, 549.792 mV at 27 C, highest 549.814 mV at 52 C, lowest 549.005 mV at 120 C
    * - mismatch, 1000 samples, seed 1, typ, 27 C
-     - mean 550.209 mV, sigma/mean 2.020 % (2.032 % linear; junctions 1.468 %, PMOS 1.066 %, amplifiers 0.839 %, NMOS sink 0.303 %, resistors 0.210 %)
+     - mean 550.226 mV, sigma/mean 2.018 % (2.031 % linear; junctions 1.467 %, PMOS 1.066 %, amplifiers 0.835 %, NMOS sink 0.303 %, resistors 0.210 %)
    * - the thirteen corners of ``bench/design/design.toml``
-     - box TC above 25 ppm/C at ss_cold_hbtbcs_reswcs (48.1), ff_hot_hbtwcs_resbcs (58.2), ss_cold_fast_passives (27.7) and ff_hot_slow_passives (37.9); 21.0 at ss_cold_hbtwcs_resbcs and at most 19.3 elsewhere
+     - box TC above 25 ppm/C at ss_cold_hbtbcs_reswcs (46.5), ff_hot_hbtwcs_resbcs (62.0), ss_cold_fast_passives (26.0) and ff_hot_slow_passives (39.2); 21.8 at ss_cold_hbtwcs_resbcs and at most 21.0 elsewhere
 
 The model sweeps -40 to 125 C at each corner's process and supply, so the
 cold and hot crossings of one process (sf_cold and sf_hot, fs_cold and fs_hot)
-give the same row. Its crossing TCs follow the transistor runs above in sign
-and order, but those tc runs used R0A = 167.2 um, so the figures do not
-compare one for one. The mismatch record agrees with the 50 fixed seeds of the
-transistors (2.21 %) within the spread that 50 samples allow. The model bench
-itself (``make model``) compares the model with the extracted core at each
-signed-off corner, and its figures are in the README's results.
+give the same row. Its crossing TCs follow the second cut's transistor runs
+above in sign and order, but those tc runs used R0A = 167.2 um and the second
+cut's amplifier bias, so the figures do not compare one for one. The mismatch
+record agrees with the 50 fixed seeds of the transistors (2.21 % on the second
+cut) within the spread that 50 samples allow.
+
+The first crossing run on the third cut stopped at fast_hot with no running
+point of core A at 0 C. The model's amplifier bench had started its
+temperature sweep at 25 C from an operating point in which the amplifiers'
+self-biased current was off (offset -580 mV at that one point), and the
+fitted polynomial carried the error to 0 C. Each sweep of that bench now
+starts one step beyond 25 C and its first point is dropped.
 
 With the planted amplifier-load fault applied to a copy (M4 at 6 um), the
 model bench at typ gave amplifier offsets of 6.83 mV against 0.48 mV, and VREF
 at 27 C of 591.95 mV from the model against 591.83 mV from the transistors
-(``signoff sim signoff/durabandgap.toml model --corner typ``, extracted core).
-The model follows the slip, and the row vref catches it.
+(``signoff sim signoff/durabandgap.toml model --corner typ``, extracted core,
+second cut). The model follows the slip, and the row vref catches it.
 
 First cut at the crossings
 --------------------------

@@ -257,9 +257,11 @@ def echoed(text, name):
     return value
 
 
-def both_sweeps(folder, stem, names):
+def both_sweeps(folder, stem, names, drop_first=False):
     """Join the sweeps out from 25 C, in rising temperature, in kelvin."""
     pieces = [read(folder / f"{stem}_{side}.raw", *names) for side in ("cold", "hot")]
+    if drop_first:
+        pieces = [(sweep[1:], [wave[1:] for wave in waves]) for sweep, waves in pieces]
     temperature = np.concatenate([sweep for sweep, _ in pieces])
     order = np.argsort(temperature, kind="stable")
     temperature, keep = np.unique(temperature[order], return_index=True)
@@ -354,7 +356,7 @@ def characterise(folder, header, netlist, reference=True):
     text = simulate("loops.cir", folder, values | loads)
     names = ["v(a1)", "v(a2)", "v(b1)", "v(b2)", "i(vmeter_a1)", "i(vmeter_a2)", "i(vmeter_b1)", "i(vmeter_b2)",
              "i(vmeter_i1)", "i(vmeter_i2)", "i(vmeter_o)", "i(vmeter_s)"]
-    temperature, v = both_sweeps(folder, "loops", names)
+    temperature, v = both_sweeps(folder, "loops", names, drop_first=True)
     v = dict(zip(names, v))
     unit_a, unit_b = v["i(vmeter_a2)"], v["i(vmeter_b2)"]
     sink = -v["i(vmeter_s)"]

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-N -200 -280 1260 -280 {lab=VDD}
-N -200 300 1260 300 {lab=VSS}
+N -200 -280 1460 -280 {lab=VDD}
+N -200 300 1460 300 {lab=VSS}
 N -120 0 20 0 {lab=IB}
 N 20 0 20 50 {lab=IB}
 N -20 80 -40 80 {lab=IB}
@@ -21,9 +21,12 @@ N 20 200 20 230 {lab=VSS}
 N 20 230 20 300 {lab=VSS}
 N 20 150 310 150 {lab=ibl}
 N 310 150 310 200 {lab=ibl}
-N 310 150 860 150 {lab=ibl}
-N 860 150 860 230 {lab=ibl}
-N 860 230 880 230 {lab=ibl}
+N 310 150 960 150 {lab=ibl}
+N 960 150 960 160 {lab=ibl}
+N 960 220 960 230 {lab=ibs}
+N 960 230 1080 230 {lab=ibs}
+N 820 230 960 230 {lab=ibs}
+N 820 290 820 300 {lab=VSS}
 N 350 200 350 230 {lab=VSS}
 N 350 230 350 300 {lab=VSS}
 N 350 170 350 120 {lab=tail}
@@ -45,43 +48,49 @@ N 520 -130 520 -70 {lab=d1}
 N 180 -70 520 -70 {lab=d1}
 N 480 -100 480 -20 {lab=out1}
 N 480 -20 480 10 {lab=out1}
-N 480 -20 880 -20 {lab=out1}
-N 700 -20 700 10 {lab=out1}
-N 700 70 700 300 {lab=VSS}
+N 480 -20 1080 -20 {lab=out1}
+N 640 -20 640 10 {lab=out1}
+N 640 70 640 300 {lab=VSS}
 N 780 -20 780 -30 {lab=out1}
 N 780 -90 780 -160 {lab=cz}
 N 780 -220 780 -240 {lab=OUT}
-N 780 -240 840 -240 {lab=OUT}
-N 840 -240 840 60 {lab=OUT}
-N 840 60 920 60 {lab=OUT}
-N 920 -20 920 -50 {lab=VDD}
-N 920 -50 920 -280 {lab=VDD}
-N 920 10 920 60 {lab=OUT}
-N 920 60 920 100 {lab=OUT}
-N 920 60 1260 60 {lab=OUT}
-N 1220 60 1220 80 {lab=OUT}
-N 1220 140 1220 300 {lab=VSS}
-N 880 130 840 130 {lab=IB}
-N 920 130 980 130 {lab=VSS}
-N 980 130 980 300 {lab=VSS}
-N 920 160 920 200 {lab=s6}
-N 920 230 920 260 {lab=VSS}
-N 920 260 920 300 {lab=VSS}
+N 780 -240 1040 -240 {lab=OUT}
+N 1040 -240 1040 60 {lab=OUT}
+N 1040 60 1120 60 {lab=OUT}
+N 1120 -20 1120 -50 {lab=VDD}
+N 1120 -50 1120 -280 {lab=VDD}
+N 1120 10 1120 60 {lab=OUT}
+N 1120 60 1120 100 {lab=OUT}
+N 1120 60 1460 60 {lab=OUT}
+N 1420 60 1420 80 {lab=OUT}
+N 1420 140 1420 300 {lab=VSS}
+N 1380 -280 1380 -150 {lab=VDD}
+N 1380 -90 1380 60 {lab=OUT}
+N 1380 -120 1420 -120 {lab=VSS}
+N 1080 130 1040 130 {lab=IB}
+N 1120 130 1180 130 {lab=VSS}
+N 1180 130 1180 300 {lab=VSS}
+N 1120 160 1120 200 {lab=s6}
+N 1120 230 1120 260 {lab=VSS}
+N 1120 260 1120 300 {lab=VSS}
 C {iopin.sym} -200 -280 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 300 2 0 {name=p2 lab=VSS}
 C {ipin.sym} 560 40 2 0 {name=p3 lab=INP}
 C {ipin.sym} 140 40 0 0 {name=p4 lab=INN}
-C {opin.sym} 1260 60 0 0 {name=p5 lab=OUT}
+C {opin.sym} 1460 60 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -120 0 0 0 {name=p6 lab=IB}
-C {lab_pin.sym} 840 130 0 0 {name=l1 lab=IB}
+C {lab_pin.sym} 1040 130 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} 300 40 2 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 400 40 0 0 {name=l3 lab=VSS}
 C {lab_wire.sym} 110 150 0 0 {name=l4 lab=ibl}
 C {lab_wire.sym} 300 120 0 0 {name=l5 lab=tail}
 C {lab_wire.sym} 300 -70 0 0 {name=l6 lab=d1}
-C {lab_wire.sym} 600 -20 0 0 {name=l7 lab=out1}
+C {lab_wire.sym} 700 -20 0 0 {name=l7 lab=out1}
 C {lab_wire.sym} 780 -150 3 0 {name=l8 lab=cz}
-C {lab_wire.sym} 920 185 3 1 {name=l9 lab=s6}
+C {lab_wire.sym} 1120 185 3 1 {name=l9 lab=s6}
+C {lab_wire.sym} 880 230 0 0 {name=l10 lab=ibs}
+C {lab_pin.sym} 1340 -120 0 0 {name=l11 lab=INP}
+C {lab_pin.sym} 1420 -120 2 0 {name=l12 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MBC model=sg13_lv_nmos spiceprefix=X w=1u l=10u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MB model=sg13_lv_nmos spiceprefix=X w=4u l=10u ng=1 m=1}
@@ -101,25 +110,38 @@ for out1 when cold} 110 240 0 0 0.2 0.2 {}
 T {loads, vsg must stay
 below VDD - Vbe when cold} 240 -200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -20 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=120u l=20u ng=24 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 130 0 0 {name=M6C model=sg13_lv_nmos spiceprefix=X w=24u l=10u ng=6 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 230 0 0 {name=M6 model=sg13_lv_nmos spiceprefix=X w=24u l=10u ng=6 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -20 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=120u l=20u ng=24 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 130 0 0 {name=M6C model=sg13_lv_nmos spiceprefix=X w=24u l=10u ng=6 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 230 0 0 {name=M6 model=sg13_lv_nmos spiceprefix=X w=24u l=10u ng=6 m=1}
 T {second stage from VDD,
 24 fingers of the load,
-gm2 for the 10 pF gate line} 1000 -50 0 0 0.2 0.2 {}
+gm2 for the 10 pF gate line} 1200 -50 0 0 0.2 0.2 {}
 T {sink cascode; without it the sink's gds
-sets the gate line's supply ripple} 1000 160 0 0 0.2 0.2 {}
+sets the gate line's supply ripple} 1200 160 0 0 0.2 0.2 {}
 T {second stage sink,
-6 fingers of the bias diode} 1000 210 0 0 0.2 0.2 {}
+6 fingers of the bias diode} 1200 210 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 960 190 0 0 {name=RD model=rppd spiceprefix=X w=0.5u l=1000u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/cap_cmim.sym} 820 260 0 0 {name=CD model=cap_cmim spiceprefix=X w=40u l=40u m=1}
+T {delays the sinks' bias
+so the first stage
+takes control first} 830 160 0 0 0.2 0.2 {}
+T {with RD, about 0.5 us} 690 245 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -120 0 0 {name=MCL model=sg13_lv_nmos spiceprefix=X w=5u l=1u ng=1 m=1}
+T {gate-line clamp, off while running
+(OUT above INP), catches the
+overshoot at power-up} 1140 -250 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 780 -60 0 0 {name=CC model=cap_cmim spiceprefix=X w=82u l=82u m=1}
-C {sg13g2_pr/rppd.sym} 780 -190 0 0 {name=RZ model=rppd spiceprefix=X w=1u l=30u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 780 -190 0 0 {name=RZ model=rppd spiceprefix=X w=1u l=300u m=1 b=0 body=VSS value=""}
 T {miller cap, 10 pF} 640 -110 0 0 0.2 0.2 {}
-T {nulling resistor
-near 1/gm2} 640 -220 0 0 0.2 0.2 {}
+T {nulling resistor,
+phase margin back
+above 45 deg} 640 -220 0 0 0.2 0.2 {}
 
-C {capa.sym} 700 40 0 0 {name=CW1 value=5f m=1}
-C {capa.sym} 1220 110 0 0 {name=CWO value=20f m=1}
-T {estimated wire load} 720 60 0 0 0.2 0.2 {}
+C {capa.sym} 640 40 0 0 {name=CW1 value=5f m=1}
+C {capa.sym} 1420 110 0 0 {name=CWO value=20f m=1}
+T {estimated wire load} 660 60 0 0 0.2 0.2 {}
 T {estimated
-wire load} 1240 150 0 0 0.2 0.2 {}
+wire load} 1440 150 0 0 0.2 0.2 {}

@@ -7,6 +7,7 @@ vsupply vdd 0 {vdd}
 cload vref 0 2p
 xdut vdd 0 vref durabandgap
 .nodeset v(xdut.ga)={vdd-0.45} v(xdut.gb)={vdd-0.45} v(vref)=0.55
+.nodeset v(xdut.xbias.pm)={vdd-0.44} v(xdut.xbias.nm)=0.22 v(xdut.iba)=0.63 v(xdut.ibb)=0.63
 
 .control
 * saturation voltages of the branch devices and of amplifier A's tail

@@ -25,6 +25,7 @@ vprobeb outb gb dc 0 ac {probe_vb}
 iprobeb 0 outb dc 0 ac {probe_ib}
 .param probe_va=0 probe_ia=0 probe_vb=0 probe_ib=0 ibias=0.73u
 .nodeset v(ga)={vdd-0.45} v(gb)={vdd-0.45}
+.nodeset v(xbias.pm)={vdd-0.44} v(xbias.nm)=0.22 v(ibb)=0.63
 
 .control
 * set the fixed source to the current that dbg_bias gives at this corner, then hold it

@@ -55,12 +55,15 @@ bs sh 0 v = pwl(temper, ${vref_table})
 vmeter_s s sh 0
 
 .nodeset v(ga)={vdd-0.44} v(gb)={vdd-0.44} v(casp)={vdd-0.62} v(a2)=0.58 v(b2)=0.63
+.nodeset v(xbias.pm)={vdd-0.44} v(xbias.nm)=0.22 v(iba)=0.63 v(ibb)=0.63
 
 .control
 save v(a1) v(a2) v(b1) v(b2) i(vmeter_a1) i(vmeter_a2) i(vmeter_b1) i(vmeter_b2) i(vmeter_i1) i(vmeter_i2) i(vmeter_o) i(vmeter_s)
-dc temp 25 125 5
+* each sweep starts one step beyond 25 C; its first point is dropped, because the
+* operating point from the nodesets can miss the amplifiers' self-biased current
+dc temp 20 125 5
 write loops_hot.raw
-dc temp 25 -40 -5
+dc temp 30 -40 -5
 write loops_cold.raw
 
 * gm over current of the matched devices and the noise at each amplifier's input, at 27 C
