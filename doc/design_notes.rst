@@ -398,8 +398,25 @@ the 30/5 um stage VREF at typ tilts by -14 uV/K and falls 1.1 mV from 95 to
 60/20 um (the load's length, fewer fingers, each sink cut in proportion) gave
 50.7 and 44.4 us at slow_cold and peaks of 944 and 971 mV, against 49.1 us
 and 979 mV, so a smaller stage at the load's length barely moves the peak.
-The change was not kept; it needs the core's trim fitted again without the
-offset, which changes the drawn core.
+The core's trim was then fitted again: shifting every corner's VREF(T) by one
+slope showed +13 uV/K as best (10.0, 17.1 and 18.1 ppm/C from the measured
+curves), and R0A went from 167.7 to 166.8 um (the drawn core takes R0A's length
+from the schematic netlist). With both changes every row met in single-bench
+runs on the extracted core (``signoff sim``): box TC 10.1, 16.7 and 18.2 ppm/C
+(the stretch row at typ met), VREF 551.1 mV at typ and 25 C, settling 30.5,
+34.8 and 39.1 us after a 10 us ramp (1 ms ramp: 884, 960 and 783 us), phase
+margins 72.7 to 81.5 degrees, PSRR 50.9, 48.7 and 49.8 dB, line at most
+0.31 mV, noise 921 to 935 uVrms, the model row 0.36 and 0.38 mV at typ and
+slow_cold. VREF still peaked at 572, 639 and 787 mV. It was not landed, for its
+operating points: with the benches' nodesets, the psrr and noise runs at
+slow_cold sat in gmin stepping for more than 17 minutes, and with four more
+nodesets on the core (qa2, qb2, nin, ns), which made slow_cold converge in 2 s
+without gmin stepping, the DC temperature sweeps at fast_hot (tc and the
+model's reference, which start at 25 C under the ff models, away from the
+lines' fitted points) took 13.7 minutes (tc) and more than 13 minutes (the
+model's, stopped). Landing it needs an operating
+point that does not hang on the start: the first Newton iteration of the whole
+circuit still fails with a NaN and a singular matrix at typ and fast_hot.
 
 Model's amplifier bench on the third cut
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -471,7 +488,10 @@ Misses recorded
      - 44.4, 51.9 and 47.6 us on the extracted core with a 2/1 um clamp; 44.4, 49.1 and 47.5 us with the 5/1 um clamp, kept as the third cut
    * - startup_10us
      - 10, third cut with the second stage at 30/5 um (Second cut, Start-up, attempt 10)
-     - 30.3, 34.9 and 36.6 us, VREF peaks 567 to 782 mV, but box TC 29.6 and 41.4 ppm/C at typ and fast_hot, not kept
+     - 30.3, 34.9 and 36.6 us, VREF peaks 567 to 782 mV, but box TC 29.6 and 41.4 ppm/C at typ and fast_hot
+   * - startup_10us
+     - 10, the same with R0A at 166.8 um (Second cut, Start-up, attempt 10)
+     - every row met (30.5 to 39.1 us, peaks 572 to 787 mV), operating points at slow_cold or fast_hot taking 13 to more than 17 minutes, not landed
    * - line
      - second cut with the first cut's start-up
      - missed at fast_hot and -40 C, because the core has not started when the first step at
