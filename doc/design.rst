@@ -16,7 +16,9 @@ Every resistor is an rppd unit of w = 1 um and l = 200 um (51.5 kOhm) or a
 piece of one, so V depends on ratios of like resistors only. R1 is seven units
 in both cores. R0B is set in length so that core B's V has zero slope at 42 C,
 the middle of the range. R0A was set the same way and then trimmed in the tc
-bench for a flat VREF at typ and for the process tilt at fast_hot. Each V keeps
+bench for a flat VREF at typ and for the process tilt at fast_hot, and trimmed
+again to 166.8 um when the amplifiers' second stage shrank and took most of
+their offset with it (Design notes, attempt 10). Each V keeps
 a concave bow of about 1.6 mV (core A) and 2.4 mV (core B).
 
 Core A's junctions carry the PTAT current ΔVBE/R0A alone. Core B's junctions
@@ -67,7 +69,7 @@ Blocks
    * - dbg_amp (two)
      - xschem/dbg_amp.sch
      - NMOS input pair (W 20 um, L 40 um), PMOS mirror load, PMOS common-source second stage
-       from VDD with a cascoded NMOS sink whose bias is delayed by an RC, 10 pF cmim Miller
+       (30/5 um) from VDD with a cascoded NMOS sink whose bias is delayed by an RC, 10 pF cmim Miller
        capacitor with an rppd nulling resistor, and a gate-line clamp
    * - dbg_startup (two)
      - xschem/dbg_startup.sch
@@ -145,17 +147,19 @@ a 40 by 40 um cmim, so the first stage takes control before the sink pulls the
 gate line down. An NMOS clamp (5/1 um) from VDD to the gate line, gated by the
 amplifier's positive input, stays off while running (the gate line sits above
 A2 or B2) and stops the gate line from falling far when a core overshoots at
-power-up. The nulling resistor is 300 um, for a phase margin near 50 degrees at
-fast_hot. The injection copies are drawn at L = 2.33 um rather than 7 um,
+power-up. The second stage is 30/5 um, the load's W/L times 24 at a sixteenth
+of the gate area of 24 load fingers, so that out1 slews quickly at power-up;
+its own offset then stays near 0.1 mV. The nulling resistor is 300 um. The injection copies are drawn at L = 2.33 um rather than 7 um,
 which takes two thirds of their gate area off GA.
 
 Each start-up pulls its own gate line low until its sense copy passes a
-threshold near 0.65 of the running current at -40 C. VREF still rises to about
-1 V for some 25 us after a fast power-up. Each first stage must then move out1,
-the gate of a 2400 um2 second stage and one side of the 10 pF Miller capacitor,
-by about 0.13 V with a tail of about 0.2 uA, and until it has both gate lines
-sit some 60 mV low, so both cores run well above their current and VREF rests
-near the cascode's limit (Design notes, attempt 10).
+threshold near 0.65 of the running current at -40 C. After the kicks let go,
+each first stage moves out1 by about 0.13 V with a tail of about 0.2 uA into
+the second stage's gate and one side of the 10 pF Miller capacitor; until it
+has, both gate lines sit low and both cores run above their current. With the
+30/5 um second stage this lasts a few microseconds, and VREF still peaks at
+0.57 to 0.79 V after a 10 us ramp; with the earlier 120/20 um stage it lasted
+some 25 us at about 1 V (Design notes, attempt 10).
 
 Benches
 -------
@@ -167,7 +171,7 @@ Benches
      - analysis
      - figures
    * - bench/tc.cir
-     - two DC temperature sweeps from 25 C, to 125 and to -40 C
+     - two DC temperature sweeps from the run's temperature, to 125 and to -40 C
      - tc_ppm (box method), VREF at 25 C
    * - bench/vref.cir (benches vref and idd)
      - 10 us supply ramp, VREF and the supply current averaged from 250 to 300 us
@@ -195,11 +199,13 @@ Benches
 The benches with a supply ramp feed the supply through 10 Ohm, and every bench
 loads VREF with 2 pF. The DC and AC benches (tc, psrr, stab, noise and the
 model's reference) start their operating point from nodesets on the gate lines,
-CASP, CASN, the four branch nodes, the bias pair, the amplifiers' bias inputs
-and VREF, each a straight line in the temperature ns_t through the running
-values at typ, slow_cold and fast_hot. The psrr, stab and noise benches set
-ns_t to the run's temperature (``$temp``) and reset the circuit before their
-first analysis; the tc sweeps start at 25 C, near ns_t's default of 27 C.
+CASP, CASN, the four branch nodes, the Q2 arrays' emitters, the sink's gate and
+source, the bias pair, the amplifiers' bias inputs and VREF, each a straight
+line in the temperature ns_t through the running values at typ, slow_cold and
+fast_hot. Each bench sets ns_t to the run's temperature (``$temp``) and resets
+the circuit before its first analysis; the DC temperature sweeps start there
+too (on the 5 C grid: 25 C at typ, -40 C at slow_cold, 125 C at fast_hot) and
+run out to both ends.
 
 The settling time counts from t = 0 to the last exit from
 a 1 % band around the final VREF, and no settling time is given unless the

@@ -338,8 +338,10 @@ circuit's DC temperature sweep at typ (tc bench and the model's reference
 sweep) then stalled in dynamic gmin stepping for about 20 minutes a sweep, with
 a NaN in the npn13G2 self-heating, in the clean-clone CI run; with the 2/1 um
 clamp the stab bench stalled the same way. The third cut was reverted, and its
-cause is in the next section. With the nodesets mended the third cut stands
-with the 5/1 um clamp, and its sign-off figures are in the README.
+cause is in the next section. With the nodesets mended the third cut, with the
+5/1 um clamp, passed a clean-clone CI run (commit c239fff, 509 s, SIGNOFF PASS
+for the whole reference and the drawn core), and attempt 10 then replaced its
+second stage.
 
 The planted fault on RF's body went with RF. The bias pair's NMOS cascode
 with its gate on VDD instead of CASN takes its place, and gave 23.9 dB of PSRR
@@ -374,6 +376,17 @@ gmin steps, or a transient operating point (``optran``) did not help: the first
 moved VREF by 0.13 mV and stayed slow, the second failed at fast_hot, the third
 stopped with a time step too small.
 
+On the fourth cut (attempt 10) the same nodesets left the psrr and noise runs
+at slow_cold in gmin stepping for more than 17 minutes. Nodesets on the Q2
+arrays' emitters (qa2, qb2) and the sink's gate and source (nin, ns) made
+that operating point converge without gmin stepping in 2 s. The DC temperature
+sweeps then still started at 25 C at every corner, where under the ff models
+the nodesets' lines (fitted through typ at 27 C) lie furthest off, and the tc
+run at fast_hot took 13.7 minutes. The sweeps now start at the run's
+temperature on the 5 C grid, where the lines pass through the running values,
+and run out to both ends; tc takes 59, 53 and 178 s at typ, slow_cold and
+fast_hot.
+
 Start-up, attempt 10
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -407,16 +420,21 @@ runs on the extracted core (``signoff sim``): box TC 10.1, 16.7 and 18.2 ppm/C
 34.8 and 39.1 us after a 10 us ramp (1 ms ramp: 884, 960 and 783 us), phase
 margins 72.7 to 81.5 degrees, PSRR 50.9, 48.7 and 49.8 dB, line at most
 0.31 mV, noise 921 to 935 uVrms, the model row 0.36 and 0.38 mV at typ and
-slow_cold. VREF still peaked at 572, 639 and 787 mV. It was not landed, for its
-operating points: with the benches' nodesets, the psrr and noise runs at
-slow_cold sat in gmin stepping for more than 17 minutes, and with four more
-nodesets on the core (qa2, qb2, nin, ns), which made slow_cold converge in 2 s
-without gmin stepping, the DC temperature sweeps at fast_hot (tc and the
-model's reference, which start at 25 C under the ff models, away from the
-lines' fitted points) took 13.7 minutes (tc) and more than 13 minutes (the
-model's, stopped). Landing it needs an operating
-point that does not hang on the start: the first Newton iteration of the whole
-circuit still fails with a NaN and a singular matrix at typ and fast_hot.
+slow_cold. VREF still peaked at 572, 639 and 787 mV. Its operating points at
+first hung: with the benches' nodesets, the psrr and noise runs at slow_cold sat
+in gmin stepping for more than 17 minutes, and with four more nodesets on the
+core (qa2, qb2, nin, ns), which made slow_cold converge in 2 s without gmin
+stepping, the DC temperature sweeps at fast_hot (tc and the model's reference,
+which then started at 25 C under the ff models, away from the lines' fitted
+points) took 13.7 minutes (tc) and more than 13 minutes (the model's,
+stopped). With the sweeps started at the run's temperature (Operating points at
+the run's temperature, above) the tc runs took 59, 53 and 178 s, the model runs 86, 55 and 184 s and the psrr,
+noise and stab runs 22 to 62 s at the three corners, with the same figures.
+VREF's mismatch spread is 2.09 % (50 seeds, typ), and both planted circuit
+faults are still caught: the bias cascode's gate on VDD gives 32.3, 30.8 and
+32.8 dB of PSRR, the wider amplifier load 594.1 mV at typ (``signoff sim``,
+extracted core). Attempt 10 with R0A at 166.8 um is the fourth cut, and its
+sign-off figures are in the README.
 
 Model's amplifier bench on the third cut
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -491,7 +509,7 @@ Misses recorded
      - 30.3, 34.9 and 36.6 us, VREF peaks 567 to 782 mV, but box TC 29.6 and 41.4 ppm/C at typ and fast_hot
    * - startup_10us
      - 10, the same with R0A at 166.8 um (Second cut, Start-up, attempt 10)
-     - every row met (30.5 to 39.1 us, peaks 572 to 787 mV), operating points at slow_cold or fast_hot taking 13 to more than 17 minutes, not landed
+     - every row met (30.5 to 39.1 us, peaks 572 to 787 mV), kept as the fourth cut once its operating points were mended
    * - line
      - second cut with the first cut's start-up
      - missed at fast_hot and -40 C, because the core has not started when the first step at

@@ -237,22 +237,22 @@ extracted core, TC, line, noise or the full mismatch set.
    * - VREF stays at 0.93 to 0.98 V from 12 to 30 us after a 10 us ramp at slow_cold, and
        peaks at 0.95 to 1.18 V over the corners and supplies (0.78 V after a 1 ms ramp).
      - high
-     - Open. The first stages slew out1 with about 0.2 uA while both gate lines sit low; a
-       second stage of a sixteenth of the gate area brought the peaks to 567 to 782 mV but
-       moved the TC out of its limit (Design notes, attempt 10). Listed in signoff/pending.
+     - Partly. The first stages slew out1 with about 0.2 uA while both gate lines sit low.
+       The fourth cut's second stage has a sixteenth of the gate area, with R0A fitted again,
+       and VREF peaks at 0.57 to 0.79 V (Design notes, attempt 10), still above 600 mV at
+       slow_cold and fast_hot. Listed in signoff/pending.
      - ``make startup``, whose measurement prints vref_peak_mv.
    * - Loop A's phase margin is 49.2 degrees at fast_hot and 1.08 V, below the plan's
        55 degrees (the limit is 45).
      - low
-     - None. The sink's RC corner (about 127 kHz) lies above the crossover, so it gives little
-       isolation there. The margin meets the limit at every corner.
+     - The fourth cut's smaller second stage moves out1's pole up: 72.7 to 78.4 degrees for
+       loop A (README).
      - The stab bench at the three corners.
    * - Settling at slow_cold is within 0.7 to 1.3 us of the 50 us limit, and mismatch seeds
        moved it between 46.6 and 49.3 us.
      - medium
-     - Partly. The row is met at slow_cold on the extracted core with the 5/1 um clamp
-       (README), with about 1 us to spare; one crossing (ss_cold_fast_passives) gave 50.9 us
-       and is listed in signoff/pending.
+     - The fourth cut settles in 30.5 to 39.1 us on the extracted core (README) and at the
+       crossings as listed in Design runs.
      - ``make startup``, the crossing design runs.
 
 The reviewer found the self-biased current started in every transient run

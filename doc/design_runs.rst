@@ -204,6 +204,96 @@ Amplifier A's first stage gives about 60 % of the noise, its PMOS loads more
 than its input pair. The loads (W 5 um, L 20 um) are the next step towards the
 stretch row's 400 uVrms.
 
+Fourth cut at the crossings
+---------------------------
+
+The tc, line and start-up benches (10 us ramp to 1.08 V) ran once at the ten
+crossings on the fourth cut's schematic netlists (second stage 30/5 um, R0A
+166.8 um). The 1 ms ramps were not run at the crossings.
+
+.. code-block:: sh
+
+   X=ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs,ff_hot_low_supply,ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
+   signoff sim bench/design/design.toml startup --corner $X --schematic --at tramp=1e-5 -j 3 --out build/design_runs/startup_crossings4
+   signoff sim bench/design/design.toml line --corner $X --schematic -j 3 --out build/design_runs/line_crossings4
+   signoff sim bench/design/design.toml tc --corner $X --schematic -j 6 --out build/design_runs/tc_crossings4
+
+.. list-table:: TC, line and start-up after a 10 us ramp to 1.08 V (fourth cut)
+   :header-rows: 1
+
+   * - Corner
+     - Box TC (ppm/C)
+     - Line (mV)
+     - Settling (us)
+     - Final VREF (mV)
+     - VREF peak (mV)
+   * - ss_cold_hbtwcs_resbcs
+     - 34.4
+     - 0.27
+     - 29.0
+     - 555.74
+     - 627
+   * - ss_cold_hbtbcs_reswcs
+     - 33.2
+     - 0.34
+     - 36.3
+     - 547.65
+     - 662
+   * - ff_hot_low_supply
+     - 18.6
+     - 0.10
+     - 38.4
+     - 547.96
+     - 758
+   * - ff_hot_hbtwcs_resbcs
+     - 32.8
+     - 0.09
+     - 39.8
+     - 557.89
+     - 736
+   * - ss_cold_fast_passives
+     - 12.9
+     - 0.31
+     - 29.4
+     - 550.17
+     - 618
+   * - ff_hot_slow_passives
+     - 17.4
+     - 0.09
+     - 44.7
+     - 552.97
+     - 708
+   * - sf_cold
+     - 9.0
+     - 0.27
+     - 31.0
+     - 551.13
+     - 588
+   * - sf_hot
+     - 9.0
+     - 0.19
+     - 39.3
+     - 550.63
+     - 776
+   * - fs_cold
+     - 12.5
+     - 0.15
+     - 31.1
+     - 550.77
+     - 559
+   * - fs_hot
+     - 12.5
+     - 0.15
+     - 45.4
+     - 550.10
+     - 718
+
+Every crossing settles within 50 us (at most 45.4 us, fs_hot) and keeps line
+within 0.34 mV. Three crossings exceed 25 ppm/C, each with the junction and
+resistor corners apart (hbt wcs with res bcs, or the reverse), against five of
+up to 69 ppm/C on the second cut; they stay listed in signoff/pending. VREF
+peaks above 600 mV at eight crossings.
+
 Third cut at the crossings
 --------------------------
 

@@ -107,7 +107,7 @@ def at_frequency(frequency, values, target, path):
 # measurements
 
 def temperature_coefficient(paths, node, name="tc_ppm"):
-    """Box TC over one or more sweeps, such as two that start at room temperature."""
+    """Box TC over one or more sweeps, such as two out from the run's temperature."""
     if isinstance(paths, (str, Path)):
         paths = [paths]
     pieces = [read(path, node) for path in paths]

@@ -258,7 +258,7 @@ def echoed(text, name):
 
 
 def both_sweeps(folder, stem, names, drop_first=False):
-    """Join the sweeps out from 25 C, in rising temperature, in kelvin."""
+    """Join the two sweeps of a bench, in rising temperature, in kelvin."""
     pieces = [read(folder / f"{stem}_{side}.raw", *names) for side in ("cold", "hot")]
     if drop_first:
         pieces = [(sweep[1:], [wave[1:] for wave in waves]) for sweep, waves in pieces]

@@ -110,12 +110,12 @@ for out1 when cold} 110 240 0 0 0.2 0.2 {}
 T {loads, vsg must stay
 below VDD - Vbe when cold} 240 -200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -20 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=120u l=20u ng=24 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -20 0 0 {name=M5 model=sg13_lv_pmos spiceprefix=X w=30u l=5u ng=6 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 130 0 0 {name=M6C model=sg13_lv_nmos spiceprefix=X w=24u l=10u ng=6 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 230 0 0 {name=M6 model=sg13_lv_nmos spiceprefix=X w=24u l=10u ng=6 m=1}
-T {second stage from VDD,
-24 fingers of the load,
-gm2 for the 10 pF gate line} 1200 -50 0 0 0.2 0.2 {}
+T {second stage from VDD, W/L 24 times
+the load's at a sixteenth of 24 fingers'
+gate area, so out1 slews at power-up} 1200 -50 0 0 0.2 0.2 {}
 T {sink cascode; without it the sink's gds
 sets the gate line's supply ripple} 1200 160 0 0 0.2 0.2 {}
 T {second stage sink,

@@ -98,11 +98,11 @@ N 540 240 540 190 {lab=qa2}
 N 540 190 600 190 {lab=qa2}
 N 600 240 600 270 {lab=VSS}
 N 600 270 600 420 {lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R0A model=rppd spiceprefix=X w=1u l=167.7u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R0A model=rppd spiceprefix=X w=1u l=166.8u m=1 b=0 body=VSS value=""}
 C {sg13g2_pr/npn13G2.sym} 580 240 0 0 {name=Q2A[255:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 600 -100 3 0 {name=l15 lab=qa2}
-T {zero slope of R1A I_A
-at 42 C} 620 -140 0 0 0.2 0.2 {}
+T {zero slope of R1A I_A near 42 C,
+trimmed to VREF's slope} 620 -140 0 0 0.2 0.2 {}
 T {8 x N1} 630 290 0 0 0.2 0.2 {}
 
 N 880 -570 880 -640 {lab=VDD}
