@@ -473,32 +473,31 @@ Model records
 
 The long records run in the model (``durabandgap/model.py``), whose parts are
 fitted at each corner from block simulations of the schematic cells. They are
-make targets and took under a minute together. The figures are those of the
-third cut.
+make targets and took 30 s together on 8 cores. The figures are those of the
+fourth cut.
 
 .. code-block:: sh
 
    make model-grid model-mc model-crossings
 
-.. list-table:: Model records on the schematic cells (third cut)
+.. list-table:: Model records on the schematic cells (fourth cut)
    :header-rows: 1
 
    * - record
      - result
    * - VREF(T) at typ, 1 K steps, -40 to 125 C, 1.2 V
-     - box TC 8.91 ppm/C, 549.792 mV at 27 C, highest 549.814 mV at 52 C, lowest 549.005 mV at 120 C
+     - box TC 7.43 ppm/C, 551.158 mV at 27 C, highest 551.241 mV at 63 C, lowest 550.566 mV at 120 C
    * - mismatch, 1000 samples, seed 1, typ, 27 C
-     - mean 550.226 mV, sigma/mean 2.018 % (2.031 % linear; junctions 1.467 %, PMOS 1.066 %, amplifiers 0.835 %, NMOS sink 0.303 %, resistors 0.210 %)
+     - mean 551.594 mV, sigma/mean 2.019 % (2.031 % linear; junctions 1.470 %, PMOS 1.064 %, amplifiers 0.836 %, NMOS sink 0.302 %, resistors 0.209 %)
    * - the thirteen corners of ``bench/design/design.toml``
-     - box TC above 25 ppm/C at ss_cold_hbtbcs_reswcs (46.5), ff_hot_hbtwcs_resbcs (62.0), ss_cold_fast_passives (26.0) and ff_hot_slow_passives (39.2); 21.8 at ss_cold_hbtwcs_resbcs and at most 21.0 elsewhere
+     - box TC above 25 ppm/C at ss_cold_hbtwcs_resbcs (38.2), ff_hot_hbtwcs_resbcs (32.3) and ss_cold_hbtbcs_reswcs (29.2); at most 18.2 elsewhere
 
 The model sweeps -40 to 125 C at each corner's process and supply, so the
 cold and hot crossings of one process (sf_cold and sf_hot, fs_cold and fs_hot)
-give the same row. Its crossing TCs follow the second cut's transistor runs
-above in sign and order, but those tc runs used R0A = 167.2 um and the second
-cut's amplifier bias, so the figures do not compare one for one. The mismatch
-record agrees with the 50 fixed seeds of the transistors (2.21 % on the second
-cut) within the spread that 50 samples allow.
+give the same row. Its crossing TCs name the same three crossings as the
+fourth cut's transistor runs above (34.4, 32.8 and 33.2 ppm/C there). The
+mismatch record agrees with the 50 fixed seeds of the transistors (2.09 % on
+the fourth cut) within the spread that 50 samples allow.
 
 The first crossing run on the third cut stopped at fast_hot with no running
 point of core A at 0 C. The model's amplifier bench had started its

@@ -45,9 +45,9 @@ two cores' bows. The blocks are described in [doc/design.rst](doc/design.rst).
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of the
-commit "Open list: start-up peak after attempt 8" (090fc3b), with an empty
-HOME, which took 866 s on 8 cores and ended with `SIGNOFF PASS` for the drawn
-core and `SIGNOFF OPEN` for the whole reference. Its
+commit "Fourth cut: second stage at 30/5 um and R0A at 166.8 um; ..."
+(c81c4f5), with an empty HOME, which took 989 s on 8 cores and ended with
+`SIGNOFF PASS` for the drawn core and for the whole reference. Its
 `signoff run signoff/durabandgap.toml` simulated dbg_core extracted from its
 layout by Magic and the amplifiers, start-ups and bias as schematics (signoff
 labels such figures "on the schematic" because not every block is drawn). The
@@ -59,46 +59,45 @@ them. The [datasheet](doc/datasheet.rst) is generated from the same run.
 
 | row | limit | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| box TC, -40 to 125 C at 1.2 V | at most 25 ppm/C | 13.5 | 9.0 | 18.7 | met |
-| VREF at 27 C | 533.5 to 566.5 mV | 549.8 | 551.8 | 550.1 | met |
-| mismatch sigma/mean, 50 seeds | at most 3 % | 2.21 % | | | met |
-| line, 1.08 to 1.32 V, -40 / 125 C | at most 3 mV | 0.25 / 0.15 | 0.30 / 0.23 | 483 / 0.08 | missed at fast_hot, -40 C (start-up) |
-| PSRR at 10 kHz, 1.08 V | at least 35 dB | 41.8 | 46.4 | 37.5 | met |
-| supply current, 1.2 V, 27 C | at most 60 uA | 47.7 | | | met |
-| settling after a 10 us ramp to 1.08 V | at most 50 us | 123 | 155 | 80 | missed |
-| settling after a 1 ms ramp to 1.08 V | at most 1050 us | 935 | 1086 | 783 | missed at slow_cold |
-| VREF after a 10 us ramp | 528 to 572 mV | 549.8 | 551.5 | 550.1 | met |
-| phase margin, loop A / loop B | at least 45 deg | 50.3 / 49.0 | 49.6 / 48.2 | 51.6 / 52.0 | met |
-| model against transistors, -40 to 125 C | at most 3 mV | 0.37 | 0.39 | 0.27 | met |
-| box TC at typ (stretch) | at most 12 ppm/C | 13.5 | | | missed |
-| noise, 10 Hz to 100 kHz (stretch) | at most 400 uVrms | 1202 | 1161 | 1269 | missed |
+| box TC, -40 to 125 C at 1.2 V | at most 25 ppm/C | 10.1 | 16.7 | 18.2 | met |
+| VREF at 27 C | 533.5 to 566.5 mV | 551.2 | 554.3 | 549.5 | met |
+| mismatch sigma/mean, 50 seeds | at most 3 % | 2.09 % | | | met |
+| line, 1.08 to 1.32 V, -40 / 125 C | at most 3 mV | 0.25 / 0.17 | 0.31 / 0.26 | 0.15 / 0.10 | met |
+| PSRR at 10 kHz, 1.08 V | at least 35 dB | 50.9 | 48.7 | 49.8 | met |
+| supply current, 1.2 V, 27 C | at most 60 uA | 48.9 | | | met |
+| settling after a 10 us ramp to 1.08 V | at most 50 us | 30.5 | 34.8 | 39.1 | met |
+| settling after a 1 ms ramp to 1.08 V | at most 1050 us | 884 | 960 | 783 | met |
+| VREF after a 10 us ramp | 528 to 572 mV | 551.2 | 553.3 | 547.9 | met |
+| phase margin, loop A / loop B | at least 45 deg | 76.0 / 79.3 | 78.4 / 81.5 | 72.7 / 77.2 | met |
+| model against transistors, -40 to 125 C | at most 3 mV | 0.36 | 0.38 | 0.31 | met |
+| box TC at typ (stretch) | at most 12 ppm/C | 10.1 | | | met |
+| noise, 10 Hz to 100 kHz (stretch) | at most 400 uVrms | 921 | 935 | 928 | missed |
 
 The drawn core alone (`signoff run signoff/dbg_core.toml`, same CI run)
 passes DRC in the kit's KLayout deck, LVS (703 devices and 11 ports match),
 extraction, its row (VREF at 27 C on the extracted core at the three corners)
 and its planted layout fault. It measures 538 by 372 um (200050 um2). The two
-planted circuit faults are caught: RF over the substrate by the row psrr, and
-an amplifier load one micron too wide by the row vref. With that second fault
-the model's amplifier offsets move from 0.48 to 6.83 mV and its VREF follows
-the transistors within 0.12 mV at 27 C (design runs).
+planted circuit faults are caught in the same run: the bias pair's NMOS
+cascode gated from VDD by the row psrr, and an amplifier load one micron too
+wide by the row vref (594.1 mV at typ in a design run).
 
 The model's own figures at the three corners (fitted EG 1.062 V, η 2.29,
-rppd tc1 168 ppm/K, amplifier offsets 0.37 to 0.72 mV, a predicted mismatch
+rppd tc1 168 ppm/K, amplifier offsets 0.08 to 0.19 mV, a predicted mismatch
 spread of 2.0 %) are listed in the datasheet, and its long records (a 1 K
-grid, 1000 mismatch samples, every corner crossing) in
-[doc/design_runs.rst](doc/design_runs.rst). Its noise figure is an estimate
-and reads about 60 % above the circuit's .noise.
+grid, 1000 mismatch samples, every corner crossing, made on the fourth cut)
+in [doc/design_runs.rst](doc/design_runs.rst). Its noise figure is
+an estimate and reads about twice the circuit's .noise.
 
-VREF peaks at 1.03 to 1.06 V during a 10 us ramp to 1.08 V, because the first
-cut's start-up still stands. Eight start-up attempts are recorded. Those that
-bias the amplifiers apart from core A's gate line settle in 54 to 72 us, but
-each lost PSRR, loop A's margin or the start at fast_hot, so none was kept.
-Every open row and part is listed, with its reason, in
-[signoff/pending](signoff/pending). The design review's findings are in
-[doc/design_review.rst](doc/design_review.rst), the failures met on the way in
-[doc/design_notes.rst](doc/design_notes.rst), and the runs made outside CI
-(each core's bow and the fit, the crossings, the noise by device, the model's
-records and the first cut's runs) in [doc/design_runs.rst](doc/design_runs.rst).
+VREF peaks at 572, 639 and 787 mV during a 10 us ramp (typ, slow_cold,
+fast_hot, same run) against the project's own limit of 600 mV, and box TC
+exceeds 25 ppm/C at three of the ten corner crossings (design runs on the
+schematic); both are listed, with their reasons, in
+[signoff/pending](signoff/pending). Ten start-up attempts are recorded. The
+design review's findings are in [doc/design_review.rst](doc/design_review.rst),
+the failures met on the way in [doc/design_notes.rst](doc/design_notes.rst),
+and the runs made outside CI (each core's bow and the fit, the crossings, the
+noise by device, the model's records and the first cut's runs) in
+[doc/design_runs.rst](doc/design_runs.rst).
 
 ## Tools
 
