@@ -204,6 +204,61 @@ Amplifier A's first stage gives about 60 % of the noise, its PMOS loads more
 than its input pair. The loads (W 5 um, L 20 um) are the next step towards the
 stretch row's 400 uVrms.
 
+Fourth cut on the schematic core
+--------------------------------
+
+Every bench of ``signoff/durabandgap.toml`` ran once at the three corners with
+all four cells as schematics, on the clean-clone checkout of c81c4f5 after its
+CI run, beside that run's figures on the extracted core (the README's
+results). The settling columns are from the 1.08 V runs.
+
+.. code-block:: sh
+
+   signoff sim signoff/durabandgap.toml BENCH --corner typ,slow_cold,fast_hot --schematic
+
+.. list-table:: The fourth cut on the schematic and on the extracted core (typ / slow_cold / fast_hot)
+   :header-rows: 1
+
+   * - row
+     - schematic core
+     - extracted core (CI)
+   * - box TC, -40 to 125 C, 1.2 V (ppm/C)
+     - 10.07 / 16.70 / 18.24
+     - 10.07 / 16.70 / 18.23
+   * - VREF at 27 C (mV)
+     - 551.15 / 554.34 / 549.50
+     - 551.15 / 554.34 / 549.50
+   * - mismatch sigma/mean, 50 seeds
+     - 2.25 / 2.26 / 2.24 %
+     - 2.09 % (typ)
+   * - line at -40 / 125 C (mV)
+     - 0.25, 0.17 / 0.31, 0.26 / 0.15, 0.10
+     - 0.25, 0.17 / 0.31, 0.26 / 0.15, 0.10
+   * - PSRR at 10 kHz, 1.08 V (dB)
+     - 51.8 / 48.8 / 50.7
+     - 50.9 / 48.7 / 49.8
+   * - settling, 10 us ramp to 1.08 V (us)
+     - 30.7 / 35.6 / 38.4
+     - 30.5 / 34.8 / 39.1
+   * - settling, 1 ms ramp to 1.08 V (us)
+     - 884 / 960 / 783
+     - 884 / 960 / 783
+   * - VREF after a 10 us ramp (mV)
+     - 551.15 / 553.34 / 547.86
+     - 551.15 / 553.34 / 547.86
+   * - phase margin, loop A (deg)
+     - 76.1 / 78.4 / 72.7
+     - 76.0 / 78.4 / 72.7
+   * - phase margin, loop B (deg)
+     - 80.2 / 82.4 / 78.1
+     - 79.3 / 81.5 / 77.2
+   * - model against transistors (mV)
+     - 0.36 / 0.38 / 0.32
+     - 0.36 / 0.38 / 0.31
+   * - noise, 10 Hz to 100 kHz (uVrms)
+     - 922 / 936 / 928
+     - 921 / 935 / 928
+
 Fourth cut at the crossings
 ---------------------------
 
