@@ -6,13 +6,7 @@
 vsupply vdd 0 {vdd}
 cload vref 0 2p
 xdut vdd 0 vref durabandgap
-* a start for the operating point near the running state at ns_t degrees C
-.param ns_t=27 ns_dt={ns_t-27}
-.nodeset v(xdut.ga)={vdd-0.437+1.0e-3*ns_dt} v(xdut.gb)={vdd-0.437+1.0e-3*ns_dt} v(vref)=0.55
-.nodeset v(xdut.a1)={0.580-1.7e-3*ns_dt} v(xdut.a2)={0.580-1.7e-3*ns_dt} v(xdut.b1)={0.633-1.6e-3*ns_dt} v(xdut.b2)={0.633-1.6e-3*ns_dt}
-.nodeset v(xdut.casp)={vdd-0.611+0.72e-3*ns_dt} v(xdut.casn)={0.610-1.3e-3*ns_dt}
-.nodeset v(xdut.xbias.pm)={vdd-0.437+0.7e-3*ns_dt} v(xdut.xbias.nm)={0.221-0.85e-3*ns_dt} v(xdut.iba)={0.635-0.75e-3*ns_dt} v(xdut.ibb)={0.635-0.75e-3*ns_dt}
-.nodeset v(xdut.xcore.qa2)={0.525-1.88e-3*ns_dt} v(xdut.xcore.qb2)={0.578-1.8e-3*ns_dt} v(xdut.xcore.nin)={0.312-0.45e-3*ns_dt} v(xdut.xcore.ns)={0.339-0.4e-3*ns_dt}
+.include $ROOT/bench/nodesets.spice
 
 .control
 * two sweeps out from the run's temperature on the 5 C grid, where the nodesets hold

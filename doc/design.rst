@@ -202,7 +202,9 @@ model's reference) start their operating point from nodesets on the gate lines,
 CASP, CASN, the four branch nodes, the Q2 arrays' emitters, the sink's gate and
 source, the bias pair, the amplifiers' bias inputs and VREF, each a straight
 line in the temperature ns_t through the running values at typ, slow_cold and
-fast_hot. Each bench sets ns_t to the run's temperature (``$temp``) and resets
+fast_hot, kept in ``bench/nodesets.spice`` (``bench/stab.cir``, which opens the
+loops between the blocks, has the same lines on its own node names). Each bench
+sets ns_t to the run's temperature (``$temp``) and resets
 the circuit before its first analysis; the DC temperature sweeps start there
 too (on the 5 C grid: 25 C at typ, -40 C at slow_cold, 125 C at fast_hot) and
 run out to both ends.
