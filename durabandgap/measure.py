@@ -107,7 +107,8 @@ def at_frequency(frequency, values, target, path):
 # measurements
 
 def temperature_coefficient(paths, node, name="tc_ppm"):
-    """Box TC over one or more sweeps, such as two out from the run's temperature."""
+    """Box TC over one or more sweeps, such as two out from the run's temperature, and the bow
+    left after the best straight line."""
     if isinstance(paths, (str, Path)):
         paths = [paths]
     pieces = [read(path, node) for path in paths]
@@ -124,12 +125,14 @@ def temperature_coefficient(paths, node, name="tc_ppm"):
         raise MeasureError(f"{path}: {node} has a mean of zero")
 
     low, high = np.argmin(voltage), np.argmax(voltage)
+    line = np.polyval(np.polyfit(temperature, voltage, 1), temperature)
     return {
         name: (voltage[high] - voltage[low]) / (abs(mean) * span) * 1e6,
         "vref_min_mv": voltage[low] * 1e3,
         "vref_max_mv": voltage[high] * 1e3,
         "t_min_c": temperature[low],
         "t_max_c": temperature[high],
+        "bow_mv": np.ptp(voltage - line) * 1e3,
     }
 
 

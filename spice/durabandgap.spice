@@ -1,7 +1,7 @@
 * durabandgap top level
 
 .subckt durabandgap VDD VSS VREF
-xcore VDD VSS VREF GA GB A1 A2 B1 B2 CASP CASN dbg_core
+xcore VDD VSS VREF GA GB A1 A2 B1 B2 CASP dbg_core
 xampa VDD VSS A2 A1 GA IBA dbg_amp
 xampb VDD VSS B2 B1 GB IBB dbg_amp
 xkicka VDD VSS GA GA dbg_startup

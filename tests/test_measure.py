@@ -81,22 +81,26 @@ def box_tc(high, low, mean):
 BOWL_MEAN = 0.55 + 2e-7 * 81821 / 34
 HUMP_MEAN = 0.55 - 2e-7 * 81821 / 34
 
+# the best line takes the odd part about 42.5 C, so a bowl's bow is 2e-7 (82.5^2 - 2.5^2)
+BOWL_BOW = 2e-7 * (82.5**2 - 2.5**2)
+
 SHAPES = {
     "bowl": (box_tc(0.55 + 2e-7 * 83**2, 0.55 + 2e-7 * 2**2, BOWL_MEAN),
-             0.55 + 2e-7 * 2**2, 0.55 + 2e-7 * 83**2, 40, 125),
+             0.55 + 2e-7 * 2**2, 0.55 + 2e-7 * 83**2, 40, 125, BOWL_BOW),
     "hump": (box_tc(0.55 - 2e-7 * 2**2, 0.55 - 2e-7 * 83**2, HUMP_MEAN),
-             0.55 - 2e-7 * 83**2, 0.55 - 2e-7 * 2**2, 125, 40),
-    "rise": (1e-4 / 0.55 * 1e6, 0.55 - 1e-4 * 82.5, 0.55 + 1e-4 * 82.5, -40, 125),
-    "fall": (1e-4 / 0.55 * 1e6, 0.55 - 1e-4 * 82.5, 0.55 + 1e-4 * 82.5, 125, -40),
+             0.55 - 2e-7 * 83**2, 0.55 - 2e-7 * 2**2, 125, 40, BOWL_BOW),
+    "rise": (1e-4 / 0.55 * 1e6, 0.55 - 1e-4 * 82.5, 0.55 + 1e-4 * 82.5, -40, 125, 0),
+    "fall": (1e-4 / 0.55 * 1e6, 0.55 - 1e-4 * 82.5, 0.55 + 1e-4 * 82.5, 125, -40, 0),
 }
 
 
 @pytest.mark.parametrize("deck", ["tc_up", "tc_down"])
 @pytest.mark.parametrize("shape", sorted(SHAPES))
 def test_tc_known_shapes(runs, deck, shape):
-    tc, low, high, t_low, t_high = SHAPES[shape]
+    tc, low, high, t_low, t_high, bow = SHAPES[shape]
     values = figures(measure("tc", runs / f"{deck}.raw", "--node", f"v({shape})"))
-    assert list(values) == ["tc_ppm", "vref_min_mv", "vref_max_mv", "t_min_c", "t_max_c"]
+    assert list(values) == ["tc_ppm", "vref_min_mv", "vref_max_mv", "t_min_c", "t_max_c", "bow_mv"]
+    assert values["bow_mv"] == pytest.approx(bow * 1e3, abs=1e-6)
     assert values["tc_ppm"] == pytest.approx(tc, rel=1e-5)
     assert values["vref_min_mv"] == pytest.approx(low * 1e3, abs=1e-3)
     assert values["vref_max_mv"] == pytest.approx(high * 1e3, abs=1e-3)

@@ -129,9 +129,10 @@ takes control first} 830 160 0 0 0.2 0.2 {}
 T {with RD, about 0.5 us} 690 245 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -120 0 0 {name=MCL model=sg13_lv_nmos spiceprefix=X w=5u l=1u ng=1 m=1}
-T {gate-line clamp, off while running
-(OUT above INP), catches the
-overshoot at power-up} 1140 -250 0 0 0.2 0.2 {}
+T {gate-line clamp, catches the overshoot
+at power-up; while running OUT sits up to
+0.17 V below INP, under its threshold,
+so it draws at most 0.22 nA (slow_cold)} 1140 -250 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 780 -60 0 0 {name=CC model=cap_cmim spiceprefix=X w=82u l=82u m=1}
 C {sg13g2_pr/rppd.sym} 780 -190 0 0 {name=RZ model=rppd spiceprefix=X w=1u l=300u m=1 b=0 body=VSS value=""}

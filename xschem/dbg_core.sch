@@ -23,7 +23,6 @@ C {opin.sym} 720 -260 0 0 {name=p7 lab=A2}
 C {opin.sym} 2580 -260 0 0 {name=p8 lab=B1}
 C {opin.sym} 1460 -260 2 0 {name=p9 lab=B2}
 C {ipin.sym} -420 -310 0 0 {name=p10 lab=CASP}
-C {ipin.sym} 3000 60 0 0 {name=p11 lab=CASN}
 
 N 20 -570 20 -640 {lab=VDD}
 N 20 -540 20 -570 {lab=VDD}
@@ -98,7 +97,7 @@ N 540 240 540 190 {lab=qa2}
 N 540 190 600 190 {lab=qa2}
 N 600 240 600 270 {lab=VSS}
 N 600 270 600 420 {lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R0A model=rppd spiceprefix=X w=1u l=166.8u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R0A model=rppd spiceprefix=X w=1u l=166.3u m=1 b=0 body=VSS value=""}
 C {sg13g2_pr/npn13G2.sym} 580 240 0 0 {name=Q2A[255:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 600 -100 3 0 {name=l15 lab=qa2}
 T {zero slope of R1A I_A near 42 C,
@@ -178,7 +177,7 @@ N 1500 240 1500 190 {lab=qb2}
 N 1500 190 1560 190 {lab=qb2}
 N 1560 240 1560 270 {lab=VSS}
 N 1560 270 1560 420 {lab=VSS}
-C {sg13g2_pr/rppd.sym} 1560 -200 0 0 {name=R0B model=rppd spiceprefix=X w=1u l=178.6u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 1560 -200 0 0 {name=R0B model=rppd spiceprefix=X w=1u l=177.6u m=1 b=0 body=VSS value=""}
 C {sg13g2_pr/npn13G2.sym} 1540 240 0 0 {name=Q2B[255:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 1560 -100 3 0 {name=l20 lab=qb2}
 T {zero slope of R1B I_B at 42 C;
@@ -225,7 +224,13 @@ N 2780 -540 2780 -470 {lab=GB}
 N 2820 -380 2900 -380 {lab=VDD}
 N 2900 -380 2900 -640 {lab=VDD}
 N 2780 -380 2780 -310 {lab=CASP}
-N 2820 -350 2820 140 {lab=nin}
+N 2820 -350 2820 0 {lab=nin2}
+N 2820 0 2820 30 {lab=nin2}
+N 2760 0 2820 0 {lab=nin2}
+N 2760 0 2760 60 {lab=nin2}
+N 2760 60 2780 60 {lab=nin2}
+N 2820 60 2860 60 {lab=VSS}
+N 2820 90 2820 140 {lab=nin}
 N 2820 140 2820 170 {lab=nin}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -540 0 0 {name=MPS model=sg13_lv_pmos spiceprefix=X w=50u l=7u ng=5 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -380 0 0 {name=MCS model=sg13_lv_pmos spiceprefix=X w=50u l=4u ng=5 m=1}
@@ -248,17 +253,23 @@ N 3120 230 3120 420 {lab=VSS}
 N 3120 90 3120 170 {lab=ns}
 N 3120 60 3240 60 {lab=VSS}
 N 3240 60 3240 420 {lab=VSS}
-N 3000 60 3080 60 {lab=CASN}
+N 3000 60 3080 60 {lab=nin2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=32u l=40u ng=4 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 200 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=32u l=40u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 60 0 0 {name=MNC model=sg13_lv_nmos spiceprefix=X w=20u l=5u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 60 0 0 {name=MNC model=sg13_lv_nmos spiceprefix=X w=20u l=10u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 60 0 0 {name=MNCI model=sg13_lv_nmos spiceprefix=X w=20u l=10u ng=2 m=1}
+C {lab_pin.sym} 2860 60 2 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 3000 60 0 0 {name=l61 lab=nin2}
+C {lab_wire.sym} 2820 -100 3 0 {name=l62 lab=nin2}
 C {lab_wire.sym} 2950 140 0 0 {name=l34 lab=nin}
 C {lab_wire.sym} 3120 110 3 0 {name=l35 lab=ns}
 T {sink input, 1280 um2 for 0.5 % of VREF;
 W/L low enough for VREF headroom} 2840 250 0 0 0.2 0.2 {}
 T {sink output} 3140 250 0 0 0.2 0.2 {}
-T {output cascode,
-holds ns at nin} 2900 0 0 0 0.2 0.2 {}
+T {input cascode as MNC, so MN1's drain
+sits at MN2's; L 10 um keeps ns within
+2 mV of nin over temperature} 2480 -60 0 0 0.2 0.2 {}
+T {output cascode} 2900 0 0 0 0.2 0.2 {}
 
 N 3120 -570 3120 -640 {lab=VDD}
 N 3120 -540 3120 -570 {lab=VDD}
@@ -272,6 +283,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -540 0 0 {name=MPO model=sg13_lv_pmos spicep
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -380 0 0 {name=MCO model=sg13_lv_pmos spiceprefix=X w=80u l=4u ng=8 m=1}
 C {lab_pin.sym} 3080 -540 0 0 {name=l36 lab=GA}
 C {lab_wire.sym} 3120 -490 3 0 {name=l37 lab=dpo}
+N 3260 -260 3260 -230 {lab=VREF}
+N 3260 -200 3290 -200 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -200 0 0 {name=MLO model=sg13_lv_pmos spiceprefix=X w=10u l=1u ng=2 m=1}
+C {lab_pin.sym} 3220 -200 0 0 {name=l63 lab=VREF}
+C {lab_pin.sym} 3260 -170 2 0 {name=l64 lab=VREF}
+C {lab_pin.sym} 3290 -200 2 0 {name=l65 lab=VDD}
+T {leak dummy: its p+ junctions bring
+VREF's leak to twice A2's at 125 C} 3300 -240 0 0 0.2 0.2 {}
 T {a = 2,
 sources into VREF} 3210 -570 0 0 0.2 0.2 {}
 T {cascode} 3210 -410 0 0 0.2 0.2 {}
@@ -285,7 +304,7 @@ C {lab_pin.sym} 3340 -30 2 0 {name=l47 lab=rout_1,rout_2,rout_3,rout_4,rout_tail
 T {R_out, sets VREF} 3460 -110 0 0 0.2 0.2 {}
 N 3340 170 3340 200 {lab=rout_tail}
 N 3340 260 3340 420 {lab=VSS}
-C {sg13g2_pr/rppd.sym} 3340 230 0 0 {name=ROUT_TAIL model=rppd spiceprefix=X w=1u l=30u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 3340 230 0 0 {name=ROUT_TAIL model=rppd spiceprefix=X w=1u l=21u m=1 b=0 body=VSS value=""}
 C {lab_pin.sym} 3340 170 2 0 {name=l48 lab=rout_tail}
 T {part unit,
 VREF 550 mV

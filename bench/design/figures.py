@@ -5,20 +5,36 @@ import numpy as np
 
 from durabandgap.measure import emit, read
 
-# ladder sizes as drawn, all w = 1 um
-SCHEMATICS = Path(__file__).resolve().parents[2] / "xschem"
-sys.path[:0] = [str(SCHEMATICS), str(SCHEMATICS / "src")]
-import dbg_core  # noqa: E402
+NETLIST = Path(__file__).resolve().parents[2] / "build" / "netlist" / "dbg_core.spice"
 
-R1_LENGTH = dbg_core.R1_UNITS * dbg_core.UNIT["l"]
-R1_OVER_R0A = R1_LENGTH / dbg_core.R0A_LENGTH
-R1_OVER_R0B = R1_LENGTH / dbg_core.R0B_LENGTH
-# b/a as drawn: 5 fingers of the b copy against 8 of the a copy
-RATIO_DRAWN = 5 / 8
+
+def device_sizes(path=NETLIST):
+    """Instance name to its parameters, from the core's netlist (make netlist)."""
+    if not path.is_file():
+        raise SystemExit(f"{path}: no netlist of the core, run make netlist")
+    sizes = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            sizes[words[0][1:].upper()] = {key.lower(): value for key, value in
+                                           (word.split("=", 1) for word in words if "=" in word)}
+    return sizes
+
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+SIZES = device_sizes()
+R1_LENGTH = sum(microns(p["l"]) for name, p in SIZES.items() if name.startswith("R1A2["))
+R1_OVER_R0A = R1_LENGTH / microns(SIZES["R0A"]["l"])
+R1_OVER_R0B = R1_LENGTH / microns(SIZES["R0B"]["l"])
+# b/a as drawn, from the copies' widths
+RATIO_DRAWN = microns(SIZES["MPS"]["w"]) / microns(SIZES["MPO"]["w"])
 
 CASCODES = {"ca1": ("dpa1", "a1"), "ca2": ("dpa2", "a2"), "cb1": ("dpb1", "b1"),
             "cb2": ("dpb2", "b2"), "ci1": ("dpi1", "b1"), "ci2": ("dpi2", "qb2"),
-            "co": ("dpo", "vref"), "cs": ("dps", "nin")}
+            "co": ("dpo", "vref"), "cs": ("dps", "nin2")}
 MARGINS = {"mpa1": ("vdd", "dpa1"), "mpa2": ("vdd", "dpa2"), "mpb1": ("vdd", "dpb1"),
            "mpb2": ("vdd", "dpb2"), "mca1": ("dpa1", "a1"), "mca2": ("dpa2", "a2"),
            "mcb1": ("dpb1", "b1"), "mcb2": ("dpb2", "b2")}
@@ -130,7 +146,7 @@ def noise(folder):
 
 
 def headroom(folder):
-    nodes = ["vdd", "vref", "a1", "a2", "b1", "b2", "qb2", "nin"] + COPIES_A + COPIES_B
+    nodes = ["vdd", "vref", "a1", "a2", "b1", "b2", "qb2", "nin2"] + COPIES_A + COPIES_B
     names = [f"v({node})" if node in ("vdd", "vref") else
              f"v(xdut.{node})" if node in ("a1", "a2", "b1", "b2") else
              f"v(xdut.xcore.{node})" for node in nodes]
@@ -169,6 +185,36 @@ def headroom(folder):
     return figures
 
 
+# ammeters of bench/design/ammeters.py, as ratio name, numerator, denominator
+RATIOS = [
+    ("a", "vd_mco", "vd_mca2"),
+    ("a_channel", "vs_mpo", "vs_mpa2"),
+    ("a_drain_leak", "vd_mco", "vs_mpo"),
+    ("a_branch_leak", "vd_mca2", "vs_mpa2"),
+    ("b", "vd_mnc", "vd_mcb2"),
+    ("b_copy", "vd_mcs", "vd_mcb2"),
+    ("b_channel", "vs_mps", "vs_mpb2"),
+    ("b_sink_gates", "vd_mn1", "vd_mcs"),
+    ("b_sink_mirror", "vs_mn2", "vs_mn1"),
+]
+
+
+def copies(folder):
+    """Each copy's ratio to its branch over temperature: its spread and its bow after the best line, in ppm."""
+    names = sorted({name for _, top, bottom in RATIOS for name in (top, bottom)})
+    temperature, vectors = both_sweeps(folder, "copies", [f"i(v.xdut.xcore.{name})" for name in names])
+    current = {name: vectors[f"i(v.xdut.xcore.{name})"] for name in names}
+    figures = {}
+    for label, top, bottom in RATIOS:
+        ratio = np.abs(current[top] / current[bottom])
+        ppm = (ratio / np.interp(27, temperature, ratio) - 1) * 1e6
+        line = np.polyval(np.polyfit(temperature, ppm, 1), temperature)
+        figures[f"{label}_27c"] = np.interp(27, temperature, ratio)
+        figures[f"{label}_spread_ppm"] = np.ptp(ppm)
+        figures[f"{label}_bow_ppm"] = np.ptp(ppm - line)
+    return figures
+
+
 if __name__ == "__main__":
     command, folder = sys.argv[1], Path(sys.argv[2])
-    emit({"cores": cores, "fit": fit, "noise": noise, "headroom": headroom}[command](folder))
+    emit({"cores": cores, "fit": fit, "noise": noise, "headroom": headroom, "copies": copies}[command](folder))

@@ -6,7 +6,7 @@
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 10
 cload vref 0 2p
-xcore vdd 0 vref ga gb a1 a2 b1 b2 casp casn dbg_core
+xcore vdd 0 vref ga gb a1 a2 b1 b2 casp dbg_core
 xampa vdd 0 inpa a1 ga iba dbg_amp
 xampb vdd 0 b2 b1 gb ibb dbg_amp
 xkicka vdd 0 ga ga dbg_startup

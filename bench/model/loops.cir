@@ -24,11 +24,13 @@ xmpi2 dpi2 ga vdd vdd sg13_lv_pmos w=40u l=2.33u ng=4
 xmci2 i2 casp dpi2 vdd sg13_lv_pmos w=120u l=4u ng=12
 xmpo dpo ga vdd vdd sg13_lv_pmos w=80u l=7u ng=8
 xmco o casp dpo vdd sg13_lv_pmos w=80u l=4u ng=8
+xmlo o o o vdd sg13_lv_pmos w=10u l=1u ng=2
 xmps dps gb vdd vdd sg13_lv_pmos w=50u l=7u ng=5
-xmcs nin casp dps vdd sg13_lv_pmos w=50u l=4u ng=5
+xmcs nin2 casp dps vdd sg13_lv_pmos w=50u l=4u ng=5
+xmnci nin2 nin2 nin 0 sg13_lv_nmos w=20u l=10u ng=2
 xmn1 nin nin 0 0 sg13_lv_nmos w=32u l=40u ng=4
 xmn2 ns nin 0 0 sg13_lv_nmos w=32u l=40u ng=4
-xmnc s casn ns 0 sg13_lv_nmos w=20u l=5u ng=2
+xmnc s nin2 ns 0 sg13_lv_nmos w=20u l=10u ng=2
 
 * amplifier inputs: a 0 V source at each negative input for the noise runs
 vnoisea ina a1 0 ac 1
