@@ -24,14 +24,13 @@ T0 = 42 + KELVIN
 TNOM = 27 + KELVIN
 REFERENCE_CURRENT = 32e-9
 
-# dbg_core as designed; R0A and R0B come from the netlist
+# dbg_core as designed; R0A, R0B and ROUT_TAIL come from the netlist
 N1 = 32
 Q2_RATIO = 8
 LEAK_DUMMIES = 36
 R1_UNITS = 7
 UNIT_LENGTH = 200
 ROUT_UNITS = 5
-ROUT_TAIL = 30
 INJECTION = 3
 MIRROR_A = 80 / 40
 MIRROR_B = 50 / 40
@@ -279,18 +278,43 @@ def spice_number(word):
 
 
 def resistor_lengths(netlist):
-    """R0A and R0B lengths in um, found by their nets in dbg_core of the netlist."""
+    """R0A, R0B and ROUT_TAIL lengths in um, each the series chain of rppd pieces between its
+    nets in dbg_core of the netlist (a drawn core may split them into segments)."""
     text = Path(netlist).read_text()
     body = re.search(r"(?ims)^\.subckt\s+dbg_core\b(.*?)^\.ends", text)
     if not body:
         raise ModelError(f"{netlist}: no subcircuit dbg_core")
-    lines = re.sub(r"\n\+", " ", body[1]).splitlines()
+    pieces = []
+    for line in re.sub(r"\n\+", " ", body[1]).splitlines():
+        words = line.lower().split()
+        if len(words) > 3 and "rppd" in words and words[1] != words[2]:
+            length = spice_number(re.search(r"\bl\s*=\s*(\S+)", line, re.I)[1]) * 1e6
+            pieces.append((words[1], words[2], length))
+    degree = {}
+    for one, other, _ in pieces:
+        degree[one] = degree.get(one, 0) + 1
+        degree[other] = degree.get(other, 0) + 1
+
+    # walk from the first net through nets that join exactly two pieces
     lengths = {}
-    for name, nets in (("r0a", {"a2", "qa2"}), ("r0b", {"b2", "qb2"})):
-        found = [line for line in lines if re.search(r"\srppd\s", line, re.I) and {*line.lower().split()[1:3]} == nets]
-        if len(found) != 1:
-            raise ModelError(f"{netlist}: {len(found)} rppd pieces between {' and '.join(sorted(nets))}, expected one")
-        lengths[name] = spice_number(re.search(r"\bl\s*=\s*(\S+)", found[0], re.I)[1]) * 1e6
+    for name, (first, last) in (("r0a", ("a2", "qa2")), ("r0b", ("b2", "qb2")), ("tail", ("rout_tail", "vss"))):
+        chains = []
+        for piece in [piece for piece in pieces if first in piece[:2]]:
+            net, total, used = first, 0.0, set()
+            while True:
+                used.add(piece)
+                total += piece[2]
+                net = piece[1] if piece[0] == net else piece[0]
+                if net == last:
+                    chains.append(total)
+                    break
+                onward = [p for p in pieces if net in p[:2] and p not in used]
+                if degree[net] != 2 or net == first or len(onward) != 1:
+                    break
+                piece = onward[0]
+        if len(chains) != 1:
+            raise ModelError(f"{netlist}: {len(chains)} rppd chains between {first} and {last}, expected one")
+        lengths[name] = chains[0]
     return lengths
 
 
@@ -334,8 +358,7 @@ def characterise(folder, header, netlist, reference=True):
         if at_room_temperature(header):
             jobs["sensitivity"] = start("sensitivity.cir", folder, values)
     jobs["junction"] = start("junction.cir", folder, values)
-    jobs["resistor"] = start("resistor.cir", folder, values | {f"{name}_length": length for name, length in lengths.items()}
-                             | {"tail_length": ROUT_TAIL})
+    jobs["resistor"] = start("resistor.cir", folder, values | {f"{name}_length": length for name, length in lengths.items()})
     part = {"lengths": lengths}
 
     finish(jobs["junction"])
@@ -400,7 +423,7 @@ def device_sigmas(part):
         "r1a1": rppd(R1_UNITS * UNIT_LENGTH), "r1a2": rppd(R1_UNITS * UNIT_LENGTH),
         "r1b1": rppd(R1_UNITS * UNIT_LENGTH), "r1b2": rppd(R1_UNITS * UNIT_LENGTH),
         "r0a": rppd(lengths["r0a"]), "r0b": rppd(lengths["r0b"]),
-        "r_out": rppd(ROUT_UNITS * UNIT_LENGTH + ROUT_TAIL),
+        "r_out": rppd(ROUT_UNITS * UNIT_LENGTH + lengths["tail"]),
     }
 
 

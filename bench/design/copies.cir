@@ -19,7 +19,7 @@ xdut vdd 0 vref durabandgap
 .include $ROOT/bench/nodesets.spice
 
 .control
-let t0 = floor($temp + 0.5)
+let t0 = 5 * floor($temp / 5 + 0.5)
 alterparam ns_t = $&t0
 reset
 save v(vref) v(xdut.a2) v(xdut.b2) v(xdut.xcore.qa2) v(xdut.xcore.qb2) v(xdut.xcore.nin) v(xdut.xcore.ns) v(xdut.xcore.nin2) v(xdut.xcore.dpa2) v(xdut.xcore.dpo) v(xdut.xcore.dpb2) v(xdut.xcore.dps)
