@@ -8,7 +8,7 @@ CORNER ?= typ
 corner_name = $(or $(filter typ slow_cold fast_hot,$(CORNER)),$(if $(filter tt,$(CORNER)),typ),$(if $(filter ss,$(CORNER)),slow_cold),$(if $(filter ff,$(CORNER)),fast_hot),$(error unknown CORNER $(CORNER): use typ, slow_cold, fast_hot, tt, ss or ff))
 vdd_at = $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all netlist venv tc mc psrr line startup stab noise idd vref layout lvs pex rules model model-records model-grid model-mc model-crossings schematics datasheet test signoff clean
+.PHONY: all netlist venv tc mc psrr line startup stab noise idd vref layout lvs pex rules probes model model-records model-grid model-mc model-crossings schematics datasheet test signoff clean
 
 all: netlist
 
@@ -49,6 +49,10 @@ pex: layout
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/dbg_core.gds --top dbg_core
 
+# the core with ammeters in its mirror devices, for the copies design run
+probes: build/netlist/dbg_core.spice venv
+	$(PYTHON) bench/design/ammeters.py build/netlist/dbg_core.spice build/design/dbg_core_probe.spice
+
 model: netlist venv layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(corner_name)
 
@@ -80,6 +84,7 @@ signoff: netlist venv layout
 test: netlist venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(MAKE) --no-print-directory signoff
+	$(PYTHON_EXE) layout/rules.py build/layout/dbg_core.gds --top dbg_core
 	@echo "open rows (signoff/pending):"; cat signoff/pending
 
 clean:

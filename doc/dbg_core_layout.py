@@ -4,6 +4,8 @@ import sys
 
 import klayout.lay as lay
 
+WIDTH = 800
+
 gds, png = sys.argv[1:3]
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -19,5 +21,6 @@ for layer in view.each_layer():
     if (layer.source_layer, layer.source_datatype) in hidden:
         layer.visible = False
 
+box = view.active_cellview().cell.dbbox()
 view.zoom_fit()
-view.save_image(png, 1000, 1000)
+view.save_image(png, WIDTH, round(WIDTH * box.height() / box.width()))

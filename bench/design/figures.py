@@ -71,6 +71,7 @@ def cores(folder):
     core_a = v["v(xdut.a2)"] + R1_OVER_R0A * (v["v(xdut.a2)"] - v["v(xdut.xcore.qa2)"])
     core_b = v["v(xdut.b2)"] + R1_OVER_R0B * (v["v(xdut.b2)"] - v["v(xdut.xcore.qb2)"])
     vref = v["v(vref)"]
+    cancelled = core_a - RATIO_DRAWN * core_b
     return {
         "slope_a_42c_uv_per_k": slope_uv_per_k(temperature, core_a, 42),
         "slope_b_42c_uv_per_k": slope_uv_per_k(temperature, core_b, 42),
@@ -81,6 +82,8 @@ def cores(folder):
         "bow_a_ppm": bow_mv(temperature, core_a) / np.mean(core_a) * 1e3,
         "bow_b_ppm": bow_mv(temperature, core_b) / np.mean(core_b) * 1e3,
         "bow_vref_ppm": bow_mv(temperature, vref) / np.mean(vref) * 1e3,
+        "bow_cancelled_mv": bow_mv(temperature, cancelled),
+        "bow_cancelled_ppm": bow_mv(temperature, cancelled) / np.mean(cancelled) * 1e3,
         "ptp_a_mv": np.ptp(core_a) * 1e3,
         "ptp_b_mv": np.ptp(core_b) * 1e3,
         "ptp_vref_mv": np.ptp(vref) * 1e3,
