@@ -278,7 +278,7 @@ def spice_number(word):
 
 
 def resistor_lengths(netlist):
-    """R0A, R0B and ROUT_TAIL lengths in um, each the series chain of rppd pieces between its
+    """R0A, R0B and ROUT_TAIL lengths in um from the series chains of rppd pieces between their
     nets in dbg_core of the netlist (a drawn core may split them into segments)."""
     text = Path(netlist).read_text()
     body = re.search(r"(?ims)^\.subckt\s+dbg_core\b(.*?)^\.ends", text)
@@ -297,7 +297,7 @@ def resistor_lengths(netlist):
 
     # walk from the first net through nets that join exactly two pieces
     lengths = {}
-    for name, (first, last) in (("r0a", ("a2", "qa2")), ("r0b", ("b2", "qb2")), ("tail", ("rout_tail", "vss"))):
+    for name, (first, last) in (("r0a", ("a2", "qa2")), ("r0b", ("b2", "qb2")), ("r_out", ("vref", "vss"))):
         chains = []
         for piece in [piece for piece in pieces if first in piece[:2]]:
             net, total, used = first, 0.0, set()
@@ -315,6 +315,13 @@ def resistor_lengths(netlist):
         if len(chains) != 1:
             raise ModelError(f"{netlist}: {len(chains)} rppd chains between {first} and {last}, expected one")
         lengths[name] = chains[0]
+
+    # R_out's tail is what its chain holds beyond the whole units; the extraction names no net
+    # inside R_out
+    lengths["tail"] = lengths.pop("r_out") - ROUT_UNITS * UNIT_LENGTH
+    if lengths["tail"] <= 0:
+        raise ModelError(f"{netlist}: R_out from vref to vss is {lengths['tail'] + ROUT_UNITS * UNIT_LENGTH:g} um, "
+                         f"not {ROUT_UNITS} units and a tail")
     return lengths
 
 

@@ -131,7 +131,7 @@ def test_netlist_lengths_read_in_either_unit(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt dbg_core VDD VSS A2 B2 VREF\nX76 A2 qa2 VSS rppd l=0.1677m w=1u\n"
                        "XR0B B2 qb2 VSS rppd w=1u l=178.6u m=1\n"
-                       "XROUT VREF rout_tail VSS rppd w=1u l=200u\nXROUT_TAIL rout_tail VSS VSS rppd w=1u l=21u\n"
+                       "XROUT VREF rout_tail VSS rppd w=1u l=1000u\nXROUT_TAIL rout_tail VSS VSS rppd w=1u l=21u\n"
                        ".ends dbg_core\n")
     assert model.resistor_lengths(netlist) == pytest.approx({"r0a": 167.7, "r0b": 178.6, "tail": 21})
 
@@ -143,16 +143,26 @@ def test_netlist_segments_add_up(tmp_path):
                        "X1 a2 qa2 VSS rppd l=166.3u w=1u\nX2 a2 r1 VSS rppd l=200u w=1u\nX3 r1 VSS VSS rppd l=200u w=1u\n"
                        "X4 b2 a_1# VSS rppd l=88.8u w=1u\nX5 a_1# qb2 VSS rppd l=88.8u w=1u\n"
                        "X6 b2 r2 VSS rppd l=200u w=1u\nX7 r2 VSS VSS rppd l=200u w=1u\n"
-                       "X8 VREF rout_tail VSS rppd l=0.2m w=1u\nX9 rout_tail VSS VSS rppd l=21u w=1u\n"
+                       "X8 VREF a_2# VSS rppd l=0.2m w=1u\nX9 a_2# a_3# VSS rppd l=0.8m w=1u\n"
+                       "X11 a_3# VSS VSS rppd l=21u w=1u\n"
                        "X10 VSS VSS VSS rppd l=21u w=1u\n.ends\n")
     assert model.resistor_lengths(netlist) == pytest.approx({"r0a": 166.3, "r0b": 177.6, "tail": 21})
+
+
+def test_netlist_with_a_short_r_out_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dbg_core VDD VSS A2 B2 VREF\n"
+                       "X1 a2 qa2 VSS rppd l=166.3u w=1u\nX3 b2 qb2 VSS rppd l=177.6u w=1u\n"
+                       "X4 VREF VSS VSS rppd l=221u w=1u\n.ends\n")
+    with pytest.raises(MeasureError, match="R_out from vref to vss is 221 um"):
+        model.resistor_lengths(netlist)
 
 
 def test_netlist_with_two_r0_paths_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt dbg_core VDD VSS A2 B2 VREF\n"
                        "X1 a2 qa2 VSS rppd l=166.3u w=1u\nX2 a2 qa2 VSS rppd l=166.3u w=1u\n"
-                       "X3 b2 qb2 VSS rppd l=177.6u w=1u\nX4 rout_tail VSS VSS rppd l=21u w=1u\n.ends\n")
+                       "X3 b2 qb2 VSS rppd l=177.6u w=1u\nX4 VREF VSS VSS rppd l=1021u w=1u\n.ends\n")
     with pytest.raises(MeasureError, match="2 rppd chains between a2 and qa2"):
         model.resistor_lengths(netlist)
 

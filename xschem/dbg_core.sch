@@ -90,17 +90,19 @@ C {lab_pin.sym} 420 60 0 0 {name=l40 lab=A2,r1a2_1,r1a2_2,r1a2_3,r1a2_4,r1a2_5,r
 C {lab_pin.sym} 420 180 0 0 {name=l41 lab=r1a2_1,r1a2_2,r1a2_3,r1a2_4,r1a2_5,r1a2_6,VSS}
 T {R1A} 520 100 0 0 0.2 0.2 {}
 
-N 600 -260 600 -230 {lab=A2}
-N 600 -170 600 210 {lab=qa2}
+N 600 -140 600 210 {lab=qa2}
 N 560 240 540 240 {lab=qa2}
 N 540 240 540 190 {lab=qa2}
 N 540 190 600 190 {lab=qa2}
 N 600 240 600 270 {lab=VSS}
 N 600 270 600 420 {lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R0A model=rppd spiceprefix=X w=1u l=166.3u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R0A[0:1] model=rppd spiceprefix=X w=1u l=83.1u m=1 b=0 body=VSS value=""}
+C {lab_pin.sym} 600 -230 0 0 {name=l66 lab=A2,r0a_1}
+C {lab_pin.sym} 600 -170 0 0 {name=l67 lab=r0a_1,qa2}
 C {sg13g2_pr/npn13G2.sym} 580 240 0 0 {name=Q2A[255:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 600 -100 3 0 {name=l15 lab=qa2}
-T {zero slope of R1A I_A near 42 C,
+T {two segments as drawn; zero
+slope of R1A I_A near 42 C,
 trimmed to VREF's slope} 620 -140 0 0 0.2 0.2 {}
 T {8 x N1} 630 290 0 0 0.2 0.2 {}
 
@@ -169,19 +171,20 @@ C {lab_wire.sym} 2120 -490 3 0 {name=l19 lab=dpb1}
 T {unit} 2210 -570 0 0 0.2 0.2 {}
 T {cascode} 2210 -410 0 0 0.2 0.2 {}
 
-N 1560 -260 1560 -230 {lab=B2}
-N 1560 -170 1560 0 {lab=qb2}
+N 1560 -140 1560 0 {lab=qb2}
 N 1560 0 1560 210 {lab=qb2}
 N 1520 240 1500 240 {lab=qb2}
 N 1500 240 1500 190 {lab=qb2}
 N 1500 190 1560 190 {lab=qb2}
 N 1560 240 1560 270 {lab=VSS}
 N 1560 270 1560 420 {lab=VSS}
-C {sg13g2_pr/rppd.sym} 1560 -200 0 0 {name=R0B model=rppd spiceprefix=X w=1u l=177.6u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 1560 -200 0 0 {name=R0B[0:1] model=rppd spiceprefix=X w=1u l=88.8u m=1 b=0 body=VSS value=""}
+C {lab_pin.sym} 1560 -230 0 0 {name=l68 lab=B2,r0b_1}
+C {lab_pin.sym} 1560 -170 0 0 {name=l69 lab=r0b_1,qb2}
 C {sg13g2_pr/npn13G2.sym} 1540 240 0 0 {name=Q2B[255:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 1560 -100 3 0 {name=l20 lab=qb2}
-T {zero slope of R1B I_B at 42 C;
-Vbe_B sits higher} 1300 -210 0 0 0.2 0.2 {}
+T {two segments as drawn; zero slope
+of R1B I_B at 42 C; Vbe_B sits higher} 1300 -210 0 0 0.2 0.2 {}
 T {8 x N1} 1610 290 0 0 0.2 0.2 {}
 
 N 1720 -180 1720 -150 {lab=B2,r1b2_1,r1b2_2,r1b2_3,r1b2_4,r1b2_5,r1b2_6 bus=true}

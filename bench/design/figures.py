@@ -26,9 +26,16 @@ def microns(value):
 
 
 SIZES = device_sizes()
-R1_LENGTH = sum(microns(p["l"]) for name, p in SIZES.items() if name.startswith("R1A2["))
-R1_OVER_R0A = R1_LENGTH / microns(SIZES["R0A"]["l"])
-R1_OVER_R0B = R1_LENGTH / microns(SIZES["R0B"]["l"])
+
+
+def length(prefix):
+    """A resistor's length in um, summed over the segments drawn in series."""
+    return sum(microns(p["l"]) for name, p in SIZES.items() if name == prefix or name.startswith(prefix + "["))
+
+
+R1_LENGTH = length("R1A2")
+R1_OVER_R0A = R1_LENGTH / length("R0A")
+R1_OVER_R0B = R1_LENGTH / length("R0B")
 # b/a as drawn, from the copies' widths
 RATIO_DRAWN = microns(SIZES["MPS"]["w"]) / microns(SIZES["MPO"]["w"])
 
