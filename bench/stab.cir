@@ -25,7 +25,6 @@ iprobeb 0 outb dc 0 ac {probe_ib}
 .nodeset v(casp)={vdd-0.611+0.72e-3*ns_dt} v(casn)={0.610-1.3e-3*ns_dt}
 .nodeset v(xbias.pm)={vdd-0.437+0.7e-3*ns_dt} v(xbias.nm)={0.221-0.85e-3*ns_dt} v(iba)={0.635-0.75e-3*ns_dt} v(ibb)={0.635-0.75e-3*ns_dt}
 .nodeset v(xcore.qa2)={0.525-1.88e-3*ns_dt} v(xcore.qb2)={0.578-1.8e-3*ns_dt} v(xcore.nin)={0.312-0.45e-3*ns_dt} v(xcore.ns)={0.313-0.41e-3*ns_dt} v(xcore.nin2)={0.609-1.2e-3*ns_dt}
-.nodeset v(xcore.r0a_1)={0.5525-1.79e-3*ns_dt} v(xcore.r0b_1)={0.6055-1.7e-3*ns_dt}
 
 .control
 * the nodesets at this run's temperature

@@ -547,7 +547,7 @@ stack $vss_right $bottom_vss_y 1.2 0.8 3 4
 label_at VSS metal4 $vss_right $bottom_vss_y
 
 # R0 columns: top ends are the A2 and B2 stars, where R1's lead, the feed and the tap join
-# the joint between the halves carries the schematic's name, so the benches' nodesets reach it
+# the joint between the halves carries the schematic's name, for probes
 foreach {name top bottom length} $splits {
     split_column $split_x($name) $length $lane_y($top) $lane_y($bottom)
     label_at [string tolower $name]_1 metal1 $split_x($name) $resistor_middle
