@@ -14,12 +14,14 @@ The branch current is
 
 Every resistor is an rppd unit of w = 1 um and l = 200 um (51.5 kOhm) or a
 piece of one, so V depends on ratios of like resistors only. R1 is seven units
-in both cores. R0B is set in length so that core B's V has zero slope at 42 C,
-the middle of the range. R0A was set the same way and then trimmed in the tc
-bench for a flat VREF at typ and for the process tilt at fast_hot, and trimmed
-again to 166.8 um when the amplifiers' second stage shrank and took most of
-their offset with it (Design notes, attempt 10). Each V keeps
-a concave bow of about 1.6 mV (core A) and 2.4 mV (core B).
+in both cores. R0B (177.6 um) is set in length so that core B's V has zero
+slope at 42 C, the middle of the range, from the fit of
+``bench/design/figures.py`` on the core_tc design run (Design runs). R0A was
+set the same way (166.3 um) and then trimmed to 166.2 um in the tc bench for a
+flatter VREF at typ. Each is drawn as two segments in series, and the schematic
+has them so too, because the contact heads of the second segment alone tilt
+VREF by about 4 ppm/C. Each V
+keeps a concave bow of about 1.5 mV (core A) and 2.3 mV (core B).
 
 Core A's junctions carry the PTAT current ΔVBE/R0A alone. Core B's junctions
 also take three units of core A's current into each junction node, so they
@@ -31,7 +33,8 @@ mirror, and R_out carries the difference,
 
    V_{REF} = \frac{R_{out}}{R_1}\left(a V_A - b V_B\right) .
 
-The ratio b/a = 5/8 cancels the two bows. Core A carries G_A = a I_A R_out /
+The ratio b/a = 5/8 cancels the two bows: V_A - 5/8 V_B bows 0.075 mV after
+its best line at typ. Core A carries G_A = a I_A R_out /
 VREF, about 2.8 times the output, so a relative error in a, I_A or R_out/R1
 moves VREF by that factor. ``bench/design/core_tc.cir`` with the ``fit`` post
 of ``bench/design/figures.py`` gives R0A and R0B for zero slope and the ratio
@@ -49,6 +52,59 @@ therefore carries 36 off npn13G2 instances of Nx = 10 (collector on the node,
 base and emitter on VSS), whose leakage at 125 C equals 8 N1 k/(k + 1) - N1
 single instances.
 
+The technique at the output
+---------------------------
+
+The cancellation reaches VREF only while both copies keep their ratio to their
+branch over temperature. At about 1.5 V of a I_A R_out and 1 V of b I_B R_out,
+a drift of 100 ppm in a or b moves VREF by 0.15 or 0.1 mV. Two details make
+the copies track.
+
+The NMOS sink is a stacked cascode mirror. MN1 is a diode under MNCI, a diode
+as large as the output cascode MNC, and MNC takes its gate from MNCI's drain
+(nin2). MN1's drain therefore sits at MN2's drain within 2.5 mV over
+temperature, whatever the bias block does. A plain diode under a cascode gated
+from a replica left MN1 27 mV below MN2, and b drifted by 504 ppm from -40 to
+125 C at typ (935 ppm at fast_hot). The sink's input needs two gate-source
+drops, 0.69 V at -40 C at slow_cold, which leaves the b copy's cascode 0.23 V
+at 1.08 V.
+
+Each PMOS device's p+ junctions in its NWell leak into its drain, about
+1.4 nA per microamp of drain current at 125 C at typ. A2 and VREF sit at
+different voltages, so the a copy leaked 10 % less per microamp than its
+branch and a fell by 256 ppm above 100 C. MLO, a 10/1 um PMOS with drain, gate
+and source on VREF and its body on VDD, adds the missing leakage, so that only
+its junctions act, the same way the leak dummies act on the Q1 nodes.
+
+.. list-table:: Copies against their branch from -40 to 125 C (schematic, copies design run)
+   :header-rows: 1
+
+   * - corner
+     - a, spread / bow (ppm)
+     - b, spread / bow (ppm)
+     - VREF bow after its best line (mV)
+   * - typ
+     - 75 / 34
+     - 106 / 41
+     - 0.18
+   * - slow_cold
+     - 165 / 9
+     - 212 / 80
+     - 0.18
+   * - fast_hot
+     - 57 / 65
+     - 434 / 43
+     - 0.17
+
+The spread is the ratio's peak-to-peak change against its value at 27 C, the
+bow what is left after its best straight line. The straight part only tilts
+VREF, and the fit of R0A and R0B takes it out, so the bow is what reaches the
+box TC at typ (3.6 ppm/C after R0A's trim). The spreads stay above 50 ppm. The a copy's straight
+part comes from its mirror device's drain, which follows VREF against A2
+through the cascode by about 0.5 mV over temperature. The b path's comes from
+the sink's gate leakage at 125 C (about 1.1 nA at typ, more at fast_hot) against a
+drift of MN2's drain the other way (Design notes, copies that did not track).
+
 Blocks
 ------
 
@@ -64,8 +120,8 @@ Blocks
    * - dbg_core
      - xschem/dbg_core.sch, layout/dbg_core.tcl
      - both junction arrays with their leak dummies (724 instances), the rppd ladders R1A and
-       R1B (7 units each, twice), R0A, R0B and R_out (5 units and a 30 um piece), the PMOS
-       mirror units with their cascodes, and the NMOS sink
+       R1B (7 units each, twice), R0A, R0B and R_out (5 units and a 21 um piece), the PMOS
+       mirror units with their cascodes, VREF's leak dummy MLO, and the stacked cascode NMOS sink
    * - dbg_amp (two)
      - xschem/dbg_amp.sch
      - NMOS input pair (W 20 um, L 40 um), PMOS mirror load, PMOS common-source second stage
@@ -100,8 +156,7 @@ by ``layout/dbg_core.tcl`` in Magic (``make layout``).
      - PMOS cascode gate, VDD less a diode and an rppd drop, so the mirror drains sit at
        VDD - V_M with V_M near 0.18 V
    * - CASN
-     - NMOS cascode gate, a replica of the sink's cascode and unit, so the sink's output
-       drain follows its input
+     - NMOS cascode gate of the bias block's own pair, a replica stack at its density
    * - IBA, IBB
      - amplifier bias currents, copies of the bias block's own cascoded current
 
@@ -124,11 +179,9 @@ plain self-biased pair 22 dB, and the cascoded pair gives 42 to 47 dB. RSH, on
 a VDD-referenced node, sits over an NWell at VDD, because a body at the
 substrate couples the node to ground (RF of the second cut lost 20 dB so).
 
-The NMOS sink runs its input device as a plain diode and cascodes only the
-output. CASN is a stack of the cascode and the unit as replicas at their own
-current density, so the output drain ns sits at the input's gate voltage at
-every temperature. A wide-swing input cascode was tried and ran out of room
-when hot (Design notes).
+The NMOS sink's input is stacked as its output is (The technique at the
+output), so its drains agree without a replica. A wide-swing input cascode was
+tried in the first cut and ran out of room when hot (Design notes).
 
 Loops and start-up
 ------------------
@@ -199,7 +252,7 @@ Benches
 The benches with a supply ramp feed the supply through 10 Ohm, and every bench
 loads VREF with 2 pF. The DC and AC benches (tc, psrr, stab, noise and the
 model's reference) start their operating point from nodesets on the gate lines,
-CASP, CASN, the four branch nodes, the Q2 arrays' emitters, the sink's gate and
+CASP, CASN, the four branch nodes, the Q2 arrays' emitters, the sink's two gates and
 source, the bias pair, the amplifiers' bias inputs and VREF, each a straight
 line in the temperature ns_t through the running values at typ, slow_cold and
 fast_hot, kept in ``bench/nodesets.spice`` (``bench/stab.cir``, which opens the
@@ -253,7 +306,8 @@ Layout
 ``sg13g2_pr.gds``, the kit's npn13G2 PCell with Nx = 10 for the leak dummies
 (``layout/npn_pcell.py``), and Magic's own MOS and rppd devices.
 ``layout/extblock.py`` adds the EXTBlock layer over every rppd body, which
-Magic does not write. The core measures 538 by 372 um.
+Magic does not write. The core measures 524.2 by 373.6 um. R0A, R0B, ROUT_TAIL
+and MLO take their sizes from the schematic's netlist.
 
 .. list-table::
    :header-rows: 1
@@ -266,22 +320,51 @@ Magic does not write. The core measures 538 by 372 um.
        dummies stand in two bands of 6 by 6 below and above the array, the upper band the lower
        one turned about the centre, so each core's leak has the array's centroid.
    * - PMOS mirror
-     - one mirror-symmetric row of 10/7 fingers over 10/4 cascode fingers with a dummy at each
-       end, in one NWell with VDD taps above and below. The short injection fingers stand in
-       their own group, dummy I1 I2 I1 I2 I2 I1 I2 I1 dummy.
+     - one row of 10/7 fingers over 10/4 cascode fingers, in one NWell with VDD taps above and
+       below. Counted in pitches from the middle column, A1 stands at -11, -3, +5 and +9 and A2
+       at the negated places, B1 at -13, -4, +7 and +10 and B2 negated, the a copy at ±1, ±2,
+       ±6 and ±14 and the b copy at 0, ±8 and ±12. Every group's centroid is the middle column,
+       and the second moments agree within a pair (59 pitch² for A1 and A2, 59.25 for the a
+       copy, 83.5 for B1 and B2, 83.2 for the b copy), so a linear gradient and its curvature
+       act alike on a copy and its branch. The 24 injection cascodes stand outside the row,
+       12 a side.
+   * - injection copies
+     - their short fingers in a group of their own, I1 I2 I2 I1 I2 I1 I1 I2, so both copies
+       share first and second moments, with MLO's two fingers over its middle
    * - NMOS sink
-     - dummy, MN1, MN2, MN2 and MNC, MN1, then the same mirrored, so each device's centroid
-       sits in the middle
+     - MN1 and MN2 in the order 1 2 2 1 2 1 1 2 with equal moments, MNCI over the MN1 units at
+       places 3 and 5 and MNC over the MN2 units at places 2 and 4
    * - rppd
-     - the ladders' units interdigitated in one row between dummies; R0A, R0B and the tail of
-       R_out in a short group with a dummy as long as the longest
+     - one row of 200 um units. R1A1 stands at -17, -12, -2, +3, +6, +7 and +15 pitches and
+       R1A2 at the negated places, R1B1 and R1B2 the same way on other places, so each pair
+       shares its centroid and second moment (108 pitch²; 108.8 for R_out's units at 0, ±4 and
+       ±16). R0A and R0B are each two half segments, end to end in one column at -1 and +1
+       pitch, so each segment has full-length units on both sides. ROUT_TAIL stands at the
+       row's right end beside a dummy of its own length.
 
-Every block's buses run to a channel of Metal4 tracks at the left, where the
-port labels sit on metal. ``layout/rules.py`` measures two kit rules on the
-drawn core: every N+ area outside an NWell lies within 20 um of a substrate tie
-(LU.b), and the space beside a wide line over a run above 1 um is at least
-0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um where width and run pass
-10 um, and 5 um on TopMetal2. The picture ``doc/dbg_core_layout.png`` is drawn
-from the GDS by ``doc/dbg_core_layout.py``.
+Each junction net (A1, B1, qa2 and qb2) has a 3 um Metal4 spine over the
+array's middle, and a star at the spine's centre is its one junction node.
+Four lines meet there and nowhere else: the spine, the resistor's lead, the
+mirror's feed and the amplifier's sense line, which carries no current. The A2
+and B2 stars sit right above R0A's and R0B's top ends, where R1's lead, the
+feed and the sense line join. XMCI2 reaches the qb2 star on a feed of its own,
+so core B's injected current never flows in R0B's lead. R0's bottom leads run
+on 3 um TopMetal1 with via arrays at the resistor ends (9.6 and 7.9 ohm with
+about 5 ohm of poly contact), and VDD reaches the mirror row on a 5 um
+TopMetal1 strap tied down at every unit's source. An extraction with wire
+resistance moves VREF at 27 C by 0.15 to 0.18 mV from the capacitance-only one
+at the three corners (Design runs).
+
+Every npn13G2 cell's pSD ring carries contacts and is tied into a Metal1 mesh
+on VSS, because the kit's cell has none; together with the rings around the
+sink and the array, that places every N+ area within 13.5 um of a contacted
+tie. ``layout/rules.py`` measures two kit rules on the drawn core and ``make
+test`` runs it after sign-off: every N+ area outside an NWell lies within 20 um
+of a substrate tie (LU.b), counting as a tie only pSD active with contacts
+under Metal1 on the VSS net, and the space beside a wide line over a run above
+1 um is at least 0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um where
+width and run pass 10 um, and 5 um on TopMetal2. It prints the N+ areas and
+ties that it found and the worst distance. The picture
+``doc/dbg_core_layout.png`` is drawn from the GDS by ``doc/dbg_core_layout.py``.
 
 .. image:: dbg_core_layout.png

@@ -447,6 +447,147 @@ the fitted polynomial carried the error to 0 C. Nodesets on the bias pair did
 not help. Each sweep now starts one step beyond 25 C and drops its first
 point, after which every point agrees with its neighbours.
 
+Fifth cut
+---------
+
+Copies that did not track
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fourth cut's cores cancelled their bows (V_A - 5/8 V_B bowed 0.075 mV
+after its best line at typ), but VREF bowed 0.74 mV on the 5 C grid. Zero-volt
+sources in a copy of the core's netlist (``bench/design/ammeters.py``, copies
+design run, typ) found two causes. MN1, a plain diode, sat 27 mV below MN2's
+drain, which its cascode took from a replica in the bias block, and the
+mirror's ratio bowed by 409 ppm, so b bowed by 573 ppm (504 ppm spread). The a
+copy's drain current grew by 1296 ppm at 125 C against 1445 ppm for its branch,
+because every PMOS drain collects junction leakage from its NWell and VREF sits
+higher than A2, so a fell by 214 ppm at the hot end.
+
+The sink's input is now stacked like its output (MNCI over MN1, MNC gated from
+MNCI's drain), which took b's bow to 44 ppm. MLO, a 10/1 um PMOS with every
+terminal but its body on VREF, adds the leakage that the a copy lacked. 10 um
+left a bowing by 26 ppm and 20 um by 188 ppm at typ. VREF's bow fell to
+0.18 mV and the box TC at typ to 4.0 ppm/C once R0A, R0B and ROUT_TAIL were
+fitted again (3.6 ppm/C after the trim in the note on contact heads).
+
+The spreads of a and b stay above 50 ppm (The technique at the output, in the
+design description). Four further attempts were simulated on the copies
+design run at the three corners and none was kept:
+
+- MNC and MNCI at L = 20 um: the sink mirror's spread fell from 417 to 254 ppm
+  at typ, but nin2 rose, the b copy's cascode drifted more, and b's spread rose
+  to 943 ppm at fast_hot.
+- every PMOS cascode at L = 8 um, then at L = 8 um and twice the width: the
+  longer cascodes lower V_M and the a copy's straight part grew to 246 ppm; at
+  twice the width a held 66 to 151 ppm, but VREF's bow rose to 0.20 to 0.30 mV.
+- CASP 33 mV lower (RSH at 700 um): the a copy's straight part fell from 107 to
+  62 ppm at typ, but b kept 125 to 415 ppm and the cascodes lose 33 mV of room
+  at slow_cold.
+- sink units at 24/30 um and 16/20 um, with sink cascodes of 10/5, 20/10 and
+  40/20 um: b's worst spread over the corners fell from 435 to 255 ppm at best
+  (24/30 um), at a higher mismatch spread, because the gate leakage falls with
+  the area while the sink mirror's own drift grows.
+
+The target stays listed in signoff/pending with the best figures.
+
+Design runs that no longer ran
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/design/figures.py`` imported the device tables of the schematic
+writer, which went when the schematics were drawn in xschem, so the core_tc
+and core_fit posts failed. It now reads the ladder, R0 and copy sizes from
+``build/netlist/dbg_core.spice``. The copies design run first swept from 27 C
+in 5 K steps and stopped at -38 and 122 C, which hid a third of VREF's bow. It
+now starts on the 5 C grid as the tc bench does.
+
+Model row missed after ROUT_TAIL moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ROUT_TAIL at 21 um the model read 555.7 mV against 550.8 mV for the
+circuit at typ (5.1 mV against the 3 mV limit), because the model held
+ROUT_TAIL at 30 um as a constant. The model now reads R0A, R0B and ROUT_TAIL
+from the netlist under test as series chains of rppd pieces, so a drawn core
+that splits R0 into segments reads the same, and the model row is back at
+0.25 to 0.33 mV (schematic).
+
+Operating points of the stacked sink
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first runs with the stacked sink took several minutes at fast_hot in
+dynamic gmin stepping, against about 20 s before, with nodesets on ns that
+were still the replica's and none on nin2. The nodesets now hold nin2 and ns
+on straight lines through their running values at the three corners.
+
+VREF that depended on its wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An extraction of the fourth cut's core with wire resistance read VREF 6.9 mV
+above the capacitance-only one at typ. Core B's injected current (XMCI2, about
+8 uA) shared the lead from R0B to the Q2B array, and an error at R0B's bottom
+reaches VREF about seven times. The fifth cut gives each junction net one star
+node where the resistor's lead, the mirror's feed and a current-free sense line
+meet, XMCI2 its own feed, and R0 short wide leads. The first drawing still read
++5.74 mV, because Magic's resistance extraction joins every junction terminal
+of a net at one point, the port label if there is one and otherwise the drain
+of the net's strongest transistor. A1 and B1 were joined at the far ends of
+their sense lines, qb2 at an injection cascode's drain in the PMOS row, and
+qa2 got no wire network at all, so the extraction put R0B's current back on the
+injection feed. With each net's label on its star, +0.44 mV was left, from the
+injection copies at the far end of a 0.4 um VDD bus (+0.41 mV) and R0A's leads
+of 19.9 and 13.0 ohm (-0.56 mV). A 5 um TopMetal1 VDD strap, via arrays at R0's
+ends and R0's bottom leads on 3 um TopMetal1 leave +0.15 to +0.18 mV (Design
+runs, wire resistance).
+
+Ties that were not ties
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/rules.py`` counted any pSD outside an NWell as a substrate tie, so the
+npn13G2 cells' own rings, which have no contacts, passed LU.b on the fourth
+cut. Counting only contacted pSD on VSS metal, 562 of 762 N+ areas lay beyond
+20 um (89.9 um at worst). The script now follows the VSS net from its label
+through the metal stack and counts only pSD with contacts under that Metal1,
+and every npn13G2 ring in the array is contacted and tied into a VSS mesh
+(0 of 764 beyond 20 um, 13.5 um at worst).
+
+Contact heads that tilted the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CI run of the fifth cut missed the project's own row tc_box_cancelled
+on the extracted core (5.98 ppm/C at typ against 4.02 ppm/C on the schematic),
+because the drawn R0A and R0B are two segments each and the second segment's
+contact heads add resistance that the schematic's single device did not have.
+The schematic now draws both as two segments, which reads 5.98 ppm/C as the
+extraction does, and R0A was trimmed in the tc bench at typ: 2 x 83.15 um gave
+5.98 ppm/C, 2 x 83.1 um 3.60, 2 x 83.05 um 1.87, and 2 x 82.95 um 5.86 ppm/C
+with the tilt turned the other way. R0A stays at 2 x 83.1 um, because
+2 x 83.05 um tilts the cold corners further (slow_cold 17.6 against about
+14 ppm/C, the crossing ss_cold_hbtwcs_resbcs 35.6 against 33.0 ppm/C) while
+typ is within its 5 ppm/C either way. The same CI run failed the model bench,
+which looked for a net named rout_tail that the extraction does not name; the
+model now takes ROUT_TAIL from the chain from VREF to VSS.
+
+Operating points that stalled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every operating point of the whole reference goes through dynamic gmin stepping,
+and its time moves with small changes. With R0 in two segments (2 x 83.15 um),
+the tc bench at slow_cold on the schematic ran for more than 18 minutes.
+Nodesets on the joints between the segments brought it to 20 s, but in the
+next CI run the noise bench at fast_hot on the extracted core ran for more than
+15 minutes with them, against 36 s without them, and the CI run was stopped.
+With R0A at 2 x 83.1 um and no nodesets on the joints, the tc bench at
+slow_cold takes 33 s on the schematic and 51 s on the extracted core, so the
+joints have no nodesets. The layout still labels them r0a_1 and r0b_1, so the
+extracted core has the schematic's names there for probes.
+
+Start-up peak with the stacked sink
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sink's input now charges two gate-source drops before b I_B flows, and
+VREF peaked at 709 mV after a 10 us ramp at slow_cold (639 mV on the fourth
+cut, schematic). The start-up peak is a row of the project's own that stays
+listed in signoff/pending until a VREF hold is built.
+
 Misses recorded
 ---------------
 
@@ -510,6 +651,19 @@ Misses recorded
    * - startup_10us
      - 10, the same with R0A at 166.8 um (Second cut, Start-up, attempt 10)
      - every row met (30.5 to 39.1 us, peaks 572 to 787 mV), kept as the fourth cut once its operating points were mended
+   * - copies_tracking
+     - 1, stacked cascode sink and MLO (Fifth cut, copies that did not track)
+     - a 75, 165 and 57 ppm, b 106, 212 and 434 ppm spread at typ, slow_cold and fast_hot;
+       kept as the fifth cut, since VREF's bow (0.18 mV) and box TC at typ (3.6 ppm/C) are met
+   * - copies_tracking
+     - 2, sink cascodes at L = 20 um; PMOS cascodes at L = 8 um
+     - b 943 ppm at fast_hot; a 246 ppm at typ; not kept
+   * - copies_tracking
+     - 3, CASP 33 mV lower
+     - a 44, 101 and 63 ppm, b 125, 250 and 415 ppm; not kept
+   * - copies_tracking
+     - 4, twelve sizings of the sink units, sink cascodes and PMOS cascodes
+     - b at best 198, 255 and 103 ppm (sink units 24/30 um); not kept
    * - line
      - second cut with the first cut's start-up
      - missed at fast_hot and -40 C, because the core has not started when the first step at

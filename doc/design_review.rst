@@ -262,3 +262,124 @@ amplifier bias, at the fs crossing with a mismatch seed), PSRR of 41.9 to
 48.9 dB with MPJ's path moving it by less than 0.5 dB, and 49.0 uA of supply
 current at typ.
 
+The fourth cut was measured again from outside the sign-off (current probes in
+the output copies, an extraction with wire resistance, a reading of the drawn
+core and of the rule script), and the rows below are the cases that the third
+round of review found, with the fifth cut's fix.
+
+.. list-table:: Cases of the third round, fixed in the fifth cut
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The cores cancel their bows (V_A - 5/8 V_B bows 0.075 mV at typ), but VREF bows
+       0.85 mV. a falls by 256 ppm from -40 to 125 C and b bows by 504 ppm.
+     - high
+     - The NMOS sink's input is stacked like its output, so MN1's drain sits at MN2's, and
+       MLO adds the junction leakage that the a copy lacked against its branch at 125 C.
+       VREF bows 0.18 mV and the box TC at typ is 3.6 ppm/C. The copies' spreads stay above
+       50 ppm (57 to 165 ppm for a, 106 to 434 ppm for b) after four recorded attempts, and
+       that target stays in signoff/pending.
+     - The copies and core_tc design runs at the three corners (Design runs), and the rows
+       tc_box_cancelled and vref_bow of the project's own at typ.
+   * - Wire resistance moves VREF at 27 C by +6.93, +6.37 and +7.63 mV; core B's injected
+       current shares R0B's lead.
+     - high
+     - Star junction nodes with current-free sense lines, the injection on its own feed, wide
+       leads for R0 and a TopMetal1 VDD strap. +0.16, +0.15 and +0.18 mV.
+     - The wire-resistance design run (Design runs).
+   * - The rule script passes LU.b on the npn13G2 cells' uncontacted rings; with contacted
+       ties only, 562 of 762 N+ areas lie beyond 20 um.
+     - high
+     - The script counts only contacted pSD on VSS metal and prints what it found; every
+       ring in the array is contacted. 0 of 764 areas beyond 20 um, 13.5 um at worst.
+     - ``make rules``, run by ``make test`` on the drawn core, and tests/test_rules.py with
+       uncontacted rings, rings off VSS and a single cross of ties, which fail.
+   * - R0A and R0B are single strips 40 um from the ladders' centroid, R0B with a 3 um gap
+       beside it along 148.6 um.
+     - medium
+     - Each is two segments in one column inside the ladder row with 200 um units on both
+       sides, and ROUT_TAIL has a dummy of its own length.
+     - LVS, and the layout's picture.
+   * - The mirror row and the ladders are plain interleaves, so second moments differ
+       (314.5 against 282.5 pitch² for A1 and A2).
+     - medium
+     - ABBA-like orders with equal centroids and second moments within each pair (59 and
+       59.25 pitch² for the a branch and copy, 83.5 and 83.2 for the b ones, 108 for the
+       ladders).
+     - LVS, and the arrangement table in the design description.
+   * - The design runs' post imported the removed schematic writer, so core_tc and the fit
+       failed.
+     - medium
+     - It reads the sizes from the core's netlist.
+     - The core_tc and core_fit design runs at the three corners.
+   * - dbg_amp's clamp note said the gate line sits above INP while running; at slow_cold INP
+       sits 115 and 161 mV above it.
+     - low
+     - The note now says that the gate line sits up to 0.17 V below INP, under the clamp's
+       threshold, so the clamp draws at most 0.22 nA.
+     - Reading of ``xschem/dbg_amp.sch``.
+   * - One row and one column of ties cannot meet LU.b over a large array: a point 89 um
+       from every tie stays 36.9 um from a cross.
+     - medium
+     - Every ring is contacted instead, which puts a tie within about 3 um of every junction.
+     - tests/test_rules.py, whose cross of ties over a 200 um array fails at 97.5 um and whose
+       40 um grid of ties passes at 17.5 um.
+
+The fifth cut changed the NMOS sink's topology and took CASN out of the core,
+so it was reviewed the same way, by a reviewer who took no part in it and was
+given the specification, the plan and the change. The reviewer ran the
+schematic netlists of the fifth cut and of the fourth cut side by side (tc,
+line, psrr, start-up, a 0.5 V dip, slow supply sweeps, the copies run with
+more ammeters and 50 mismatch seeds) at the three corners and several
+crossings, and did not run the extracted core, the 1 ms and 10 ms ramps, stab
+or noise.
+
+.. list-table:: Cases of the review of the fifth cut
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - PSRR at 10 kHz and 1.08 V is 32.66 dB at the crossing ss_cold_hbtwcs_resbcs against
+       35 dB (32.38 dB on the fourth cut). 1.08 V sits on a knee there: amplifier B's input
+       error grows from -0.19 mV at 1.10 V to -0.42 mV at 1.06 V with B1 at 0.74 V.
+     - high
+     - None in this cut; the case is a row of the design runs (psrr_crossing) and is listed
+       in signoff/pending. Every other crossing gives 42.7 dB or more.
+     - The psrr design run at the ten crossings (Design runs).
+   * - VREF peaks higher at power-up: 709 against 659 mV after a 10 us ramp at slow_cold,
+       859 against 838 mV at fast_hot, and 955 against 925 mV after a dip to 0.5 V. During
+       the dip the b copy's cascode has 5 mV left, because the sink's input needs two
+       gate-source drops.
+     - medium
+     - None in this cut. The start-up peak stays listed in signoff/pending; a VREF hold must
+       cover it, and any assist that lifts the sink's gate must lift nin2 to about 0.69 V.
+     - The startup bench (vref_peak_mv); the dip was a deck of the reviewer's.
+   * - The copies miss their 50 ppm target: b spreads 435 ppm at fast_hot and 513 ppm at
+       ff_hot_low_supply, mostly from 2.2 nA of gate current in MN1 and MN2 at 125 C. MNC's
+       gate (0.19 nA) now also draws from the sink's input. VREF's bow at typ has 24 uV of
+       margin against the project's 0.2 mV.
+     - low
+     - Listed in signoff/pending with four recorded attempts (Design notes).
+     - The copies design run.
+   * - The headroom design run found no operating point at slow_cold (on both cuts), with
+       nodesets of its own from 25 C.
+     - low
+     - It includes the benches' nodesets and sweeps from the run's temperature, as the tc
+       bench does.
+     - The headroom design run at slow_cold.
+
+The reviewer found the stacked sink's headroom sound: at 1.08 V and -40 C nin2
+is 0.68 to 0.72 V at slow_cold and the cold crossings, the b copy's cascode
+keeps at least 127 mV above its saturation voltage, MNC at least 63 mV and
+MN2 at least 33 mV. MLO's leakage is 2.06 times A2's at 125 C at typ, 2.10
+times at fast_hot and 2.00 times at ff_hot_low_supply. Line holds within
+0.40 mV at slow_cold, and 50 mismatch seeds give 2.09 % against 2.25 % for the
+fourth cut, a change within the sampling noise because the two sets share only
+part of their draws.

@@ -204,6 +204,295 @@ Amplifier A's first stage gives about 60 % of the noise, its PMOS loads more
 than its input pair. The loads (W 5 um, L 20 um) are the next step towards the
 stretch row's 400 uVrms.
 
+Fifth cut: copies against their branches
+----------------------------------------
+
+``bench/design/ammeters.py`` writes a copy of the core's netlist
+(``dbg_core_probe``) with a zero-volt source at the source of every PMOS mirror
+device, at the drain of every cascode, and at the sink's devices; MLO sits
+behind the a copy's ammeter, so a counts the copy and its leak dummy together.
+``bench/design/copies.cir`` sweeps the whole reference with that core from the
+run's temperature to both ends in 5 C steps, and the ``copies`` post of
+``bench/design/figures.py`` prints each ratio's spread (peak-to-peak against
+its value at 27 C) and bow (after its best straight line).
+
+.. code-block:: sh
+
+   make probes
+   signoff sim bench/design/design.toml copies --corner typ,slow_cold,fast_hot --schematic -j 3 --out build/design_runs/copies5
+
+.. list-table:: Ratios against 27 C, at -40 / 125 C, with spread and bow, in ppm (fifth cut)
+   :header-rows: 1
+
+   * - ratio
+     - typ
+     - slow_cold
+     - fast_hot
+   * - a, the a copy and MLO against A2's branch
+     - +44 / -16 (75, 34)
+     - +72 / -93 (165, 9)
+     - +32 / +38 (57, 65)
+   * - the a copy's channel against A2's (mirror devices' sources)
+     - +44 / -67 (111, 4)
+     - +72 / -105 (176, 4)
+     - +31 / -49 (80, 3)
+   * - b, the sink's output against B2's branch
+     - -54 / +29 (106, 41)
+     - -95 / +72 (212, 80)
+     - +145 / -289 (434, 43)
+   * - the b copy's drain against B2's
+     - +30 / -104 (135, 58)
+     - +54 / -168 (222, 91)
+     - +22 / -53 (75, 25)
+   * - the sink's input against the b copy (gate leakage at nin)
+     - +67 / -145 (212, 21)
+     - +17 / -38 (56, 6)
+     - +255 / -568 (823, 87)
+   * - the sink's mirror, MN2 against MN1
+     - -154 / +281 (435, 34)
+     - -167 / +277 (444, 17)
+     - -142 / +347 (489, 100)
+
+The fourth cut, run at typ with the same ammeters before the change (then from
+27 C in 5 K steps, -38 to 122 C), gave a 256 ppm spread (132 ppm bow) for a,
+with its drain leakage 1296 ppm against 1445 ppm for A2's branch at 122 C, and
+504 ppm (573 ppm bow) for b, with MN2 against MN1 at 386 ppm while ns sat 27 mV
+above nin.
+
+Fifth cut: each core's bow and VREF's
+-------------------------------------
+
+.. code-block:: sh
+
+   signoff sim bench/design/design.toml core_tc --corner typ,slow_cold,fast_hot --schematic -j 3 --out build/design_runs/core_tc5
+   signoff sim bench/design/design.toml core_fit --corner typ,slow_cold,fast_hot --schematic -j 3 --out build/design_runs/core_fit5
+
+.. list-table:: Bows after the best line, 1 K steps from -40 to 125 C at 1.2 V (fifth cut)
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - core A's V = R1 I, mV (ppm of its level)
+     - 1.500 (1436)
+     - 1.574 (1497)
+     - 1.460 (1403)
+   * - core B's V, mV (ppm)
+     - 2.335 (2187)
+     - 2.378 (2214)
+     - 2.304 (2166)
+   * - V_A - 5/8 V_B, mV (ppm)
+     - 0.076 (201)
+     - 0.105 (276)
+     - 0.073 (194)
+   * - VREF, mV (ppm)
+     - 0.186 (337)
+     - 0.203 (365)
+     - 0.181 (331)
+   * - VREF's slope at 42 C, uV/K
+     - -2.3
+     - 6.1
+     - -4.6
+   * - R0A and R0B for zero slope at 42 C, um
+     - 166.30, 177.67
+     - 168.37, 180.18
+     - 165.10, 176.24
+   * - b/a that cancels the bows best
+     - 0.613
+     - 0.622
+     - 0.613
+
+The schematic holds R0B at 177.6 um, the typ fit, and R0A at 166.2 um, the
+typ fit trimmed in the tc bench for VREF's slope (Design notes), and b/a
+stays 5/8, one finger of the b copy, whose box TC of V_A - b/a V_B is within
+0.2 ppm/C of the best ratio's at every corner. In ppm of its level VREF bows
+337 ppm at typ, against 201 ppm for the cores' difference and 1436 ppm for
+core A alone.
+
+Fifth cut: wire resistance
+--------------------------
+
+``bench/design/dbg_core_rc.toml`` is ``signoff/dbg_core.toml`` with
+``parasitics = "rc"``, so Magic extracts the drawn core with its wire
+resistors (about 57,000, most of them in the VSS tie mesh). The vref bench ran
+on both extractions at the three corners, about 6 to 7 minutes a corner with
+wire resistance, with R0A at 166.3 um in one schematic device, before the
+schematic took R0's two segments and R0A its last trim of 0.1 um. Magic's wire resistors have no temperature coefficient, so
+this run checks the level at 27 C, not the TC.
+
+.. code-block:: sh
+
+   signoff sim bench/design/dbg_core_rc.toml vref --corner typ --out /tmp/rc_typ
+   signoff sim signoff/dbg_core.toml vref --corner typ --out /tmp/c_typ
+
+.. list-table:: VREF at 27 C after a 10 us ramp, extracted core (mV)
+   :header-rows: 1
+
+   * - layout
+     - corner
+     - with wire resistance
+     - capacitance only
+     - difference
+   * - fourth cut
+     - typ / slow_cold / fast_hot
+     - 558.08 at typ
+     - 551.15 / 554.34 / 549.50
+     - +6.93 / +6.37 / +7.63
+   * - fifth cut, first drawing
+     - typ
+     - 556.02
+     - 550.28
+     - +5.74
+   * - fifth cut, labels on the stars
+     - typ
+     - 550.72
+     - 550.28
+     - +0.44
+   * - fifth cut, as drawn
+     - typ
+     - 550.44
+     - 550.28
+     - +0.16
+   * - fifth cut, as drawn
+     - slow_cold
+     - 553.98
+     - 553.83
+     - +0.15
+   * - fifth cut, as drawn
+     - fast_hot
+     - 548.49
+     - 548.31
+     - +0.18
+
+Shorting each net's wire pieces in turn in the final rc netlist at typ leaves
+-0.29 mV from core A's nets, +0.17 mV from core B's, +0.14 mV from the ladder
+links, +0.05 mV from VDD and -0.01 mV from VSS. The fourth cut's row is the
+measurement made on it before this change, which the design review's third
+round reports.
+
+Fifth cut at the crossings
+--------------------------
+
+The tc, line, psrr (1.08 V) and start-up benches (10 us ramp to 1.08 V) ran
+once at each of the ten crossings on the fifth cut's schematic netlists, one
+crossing a command and two to four commands at a time. The line, psrr and
+start-up runs were made before R0A's last trim from 166.3 to 166.2 um and
+were not repeated; the tc runs are of R0A at 166.2 um. The 1 ms ramps were
+not run at the crossings.
+
+.. code-block:: sh
+
+   for X in ss_cold_hbtwcs_resbcs ss_cold_hbtbcs_reswcs ff_hot_low_supply ff_hot_hbtwcs_resbcs ss_cold_fast_passives ff_hot_slow_passives sf_cold sf_hot fs_cold fs_hot; do
+     signoff sim bench/design/design.toml tc --corner $X --schematic --out build/design_runs/tc_crossings5/$X
+     signoff sim bench/design/design.toml line --corner $X --schematic --out build/design_runs/line_crossings5/$X
+     signoff sim bench/design/design.toml psrr --corner $X --schematic --at vdd=1.08 --out build/design_runs/psrr_crossings5/$X
+     signoff sim bench/design/design.toml startup --corner $X --schematic --at tramp=1e-5 --out build/design_runs/startup_crossings5/$X
+   done
+
+.. list-table:: TC, line and start-up after a 10 us ramp to 1.08 V (fifth cut)
+   :header-rows: 1
+
+   * - Corner
+     - Box TC (ppm/C)
+     - VREF bow (mV)
+     - Line (mV)
+     - PSRR at 10 kHz, 1.08 V (dB)
+     - Settling (us)
+     - Final VREF (mV)
+     - VREF peak (mV)
+   * - ss_cold_hbtwcs_resbcs
+     - 33.0
+     - 0.200
+     - 0.34
+     - 32.7
+     - 28.8
+     - 555.88
+     - 678
+   * - ss_cold_hbtbcs_reswcs
+     - 32.4
+     - 0.162
+     - 0.43
+     - 50.9
+     - 36.2
+     - 548.11
+     - 709
+   * - ff_hot_low_supply
+     - 9.1
+     - 0.079
+     - 0.03
+     - 49.8
+     - 38.3
+     - 548.64
+     - 771
+   * - ff_hot_hbtwcs_resbcs
+     - 36.7
+     - 0.099
+     - 0.02
+     - 48.8
+     - 39.8
+     - 558.51
+     - 751
+   * - ss_cold_fast_passives
+     - 14.1
+     - 0.165
+     - 0.44
+     - 48.2
+     - 29.1
+     - 550.32
+     - 673
+   * - ff_hot_slow_passives
+     - 18.8
+     - 0.088
+     - 0.02
+     - 46.8
+     - 42.7
+     - 554.44
+     - 782
+   * - sf_cold
+     - 5.1
+     - 0.171
+     - 0.36
+     - 49.6
+     - 30.8
+     - 551.36
+     - 629
+   * - sf_hot
+     - 5.1
+     - 0.168
+     - 0.13
+     - 46.8
+     - 39.3
+     - 550.97
+     - 792
+   * - fs_cold
+     - 2.2
+     - 0.098
+     - 0.20
+     - 42.7
+     - 30.9
+     - 550.85
+     - 561
+   * - fs_hot
+     - 2.2
+     - 0.099
+     - 0.08
+     - 47.3
+     - 45.3
+     - 550.70
+     - 733
+
+Every crossing settles within 50 us (at most 45.3 us, fs_hot), keeps VREF
+within 528 to 572 mV and line within 0.44 mV. PSRR misses 35 dB at
+ss_cold_hbtwcs_resbcs (32.7 dB, 32.4 dB on the fourth cut in the review's
+run), where 1.08 V sits on a knee of amplifier B's input range; it stays
+listed in signoff/pending. The same three crossings as on the fourth cut
+exceed 25 ppm/C (33.0, 32.4 and 36.7 ppm/C), each with the junction and
+resistor corners apart; they stay listed in signoff/pending.
+VREF's bow stays within 0.2 mV at every crossing, so their TC is the process
+tilt that a trim of the PTAT share takes out. VREF peaks above 600 mV at nine
+crossings.
+
 Fourth cut on the schematic core
 --------------------------------
 
@@ -528,31 +817,34 @@ Model records
 
 The long records run in the model (``durabandgap/model.py``), whose parts are
 fitted at each corner from block simulations of the schematic cells. They are
-make targets and took 30 s together on 8 cores. The figures are those of the
-fourth cut.
+make targets and took about a minute together on 8 cores, beside a CI run. The
+figures are those of the fifth cut (R0A at 166.2 um).
 
 .. code-block:: sh
 
    make model-grid model-mc model-crossings
 
-.. list-table:: Model records on the schematic cells (fourth cut)
+.. list-table:: Model records on the schematic cells (fifth cut)
    :header-rows: 1
 
    * - record
      - result
    * - VREF(T) at typ, 1 K steps, -40 to 125 C, 1.2 V
-     - box TC 7.43 ppm/C, 551.158 mV at 27 C, highest 551.241 mV at 63 C, lowest 550.566 mV at 120 C
+     - box TC 5.48 ppm/C, 551.268 mV at 27 C, highest 551.588 mV at 125 C, lowest 551.090 mV at 106 C
    * - mismatch, 1000 samples, seed 1, typ, 27 C
-     - mean 551.594 mV, sigma/mean 2.019 % (2.031 % linear; junctions 1.470 %, PMOS 1.064 %, amplifiers 0.836 %, NMOS sink 0.302 %, resistors 0.209 %)
+     - mean 551.702 mV, sigma/mean 2.004 % (2.017 % linear; junctions 1.460 %, PMOS 1.055 %, amplifiers 0.830 %, NMOS sink 0.298 %, resistors 0.208 %)
    * - the thirteen corners of ``bench/design/design.toml``
-     - box TC above 25 ppm/C at ss_cold_hbtwcs_resbcs (38.2), ff_hot_hbtwcs_resbcs (32.3) and ss_cold_hbtbcs_reswcs (29.2); at most 18.2 elsewhere
+     - box TC above 25 ppm/C at ff_hot_hbtwcs_resbcs (41.2), ss_cold_hbtwcs_resbcs (38.5) and ss_cold_hbtbcs_reswcs (29.9); at most 23.7 elsewhere
 
 The model sweeps -40 to 125 C at each corner's process and supply, so the
 cold and hot crossings of one process (sf_cold and sf_hot, fs_cold and fs_hot)
 give the same row. Its crossing TCs name the same three crossings as the
-fourth cut's transistor runs above (34.4, 32.8 and 33.2 ppm/C there). The
-mismatch record agrees with the 50 fixed seeds of the transistors (2.09 % on
-the fourth cut) within the spread that 50 samples allow.
+fifth cut's transistor runs above (36.7, 33.0 and 32.4 ppm/C there). The model
+reads 5.48 ppm/C at typ against 3.6 ppm/C from the transistors, with its
+highest VREF at 125 C where the transistors' lowest is near 105 C; the gap
+stays within the model row's 3 mV, and its cause was not looked into. On the fourth
+cut the records gave 7.43 ppm/C at typ, 2.019 % over 1000 samples and 38.2,
+32.3 and 29.2 ppm/C at the same three crossings.
 
 The first crossing run on the third cut stopped at fast_hot with no running
 point of core A at 0 C. The model's amplifier bench had started its

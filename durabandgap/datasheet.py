@@ -91,6 +91,9 @@ def load_config(root):
         limits["spec"] += part.get("spec", [])
     if not limits["corner"] or not limits["spec"]:
         raise DatasheetError(f"{root / CONFIG}: its included limits hold no corners or no rows")
+
+    # rows of the project's own follow the locked ones
+    limits["spec"] += config.get("spec", [])
     return config, limits
 
 

@@ -69,3 +69,7 @@ def test_missing_corner_shown_as_not_run(run_folder):
     assert table["idd"][2:5] == ["47.74", "", ""]
     assert table["vref_sigma"][2:5] == ["2.21 %", "", ""]
     assert table["model"][2:] == ["not in this run"] * 3 + ["not measured", "model"]
+
+    # rows of the project's own that this older run did not hold
+    assert table["vref_bow"][1:5] == ["at most 0.2 mV", "not run", "", ""]
+    assert table["tc_box_cancelled"][2:5] == ["not run", "", ""]

@@ -21,9 +21,9 @@ II, 2006.
   |   dbg_startup A                                                   |
   |                                                                   v
   +-- core B mirror, gate GB --+-- B1: Q1B x32 || R1B || 36 leak dummies   VREF -- R_out -- VSS
-  |      ^                     +-- B2: R1B || (R0B + Q2B x256)        ^
-  |      |                     +-- b copy: 5/4 I_B -> NMOS sink, -----+
-  |   dbg_amp B (B2 - B1)                     which sinks from VREF
+  |      ^                     +-- B2: R1B || (R0B + Q2B x256)        ^   || MLO leak dummy
+  |      |                     +-- b copy: 5/4 I_B -> stacked --------+
+  |   dbg_amp B (B2 - B1)          cascode NMOS sink, which sinks from VREF
   |   dbg_startup B
   |
   +-- dbg_bias: CASP (follows VDD), CASN and the amplifier biases IBA, IBB, all from I_A
@@ -32,7 +32,11 @@ II, 2006.
 Core A is a plain Banba core. Core B takes three units of core A's current into
 both of its junction nodes, so its junctions carry mostly a flat current. The
 output sources 2 I_A and sinks 5/4 I_B through R_out, and b/a = 5/8 cancels the
-two cores' bows. The blocks are described in [doc/design.rst](doc/design.rst).
+two cores' bows. The NMOS sink's input is stacked like its output, so both of
+its drains sit at one voltage, and MLO's junctions give VREF the leakage that
+A2's branch has at 125 C, so both copies keep their ratio over temperature and
+the cancellation reaches VREF. The blocks are described in
+[doc/design.rst](doc/design.rst).
 
 ## Ports
 
@@ -45,59 +49,73 @@ two cores' bows. The blocks are described in [doc/design.rst](doc/design.rst).
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of the
-commit "Fourth cut: second stage at 30/5 um and R0A at 166.8 um; ..."
-(c81c4f5), with an empty HOME, which took 989 s on 8 cores and ended with
-`SIGNOFF PASS` for the drawn core and for the whole reference. Its
-`signoff run signoff/durabandgap.toml` simulated dbg_core extracted from its
-layout by Magic and the amplifiers, start-ups and bias as schematics (signoff
-labels such figures "on the schematic" because not every block is drawn). The
-mismatch row ran on the extracted core as well, and the model row compares the
-model with the extracted core. The corners are typ (tt, 1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and fast_hot (ff, 1.32 V,
-125 C, res, cap and hbt bcs), with supply and temperature as each row sets
-them. The [datasheet](doc/datasheet.rst) is generated from the same run.
+commit "No nodesets on R0's joints: ..." (14a66b9), with an empty HOME, which
+took 908 s on 8 cores and ended with `SIGNOFF PASS` for the drawn core and for
+the whole reference. Its `signoff run signoff/durabandgap.toml` simulated
+dbg_core extracted from its layout by Magic and the amplifiers, start-ups and
+bias as schematics (signoff labels such figures "on the schematic" because not
+every block is drawn). The mismatch row ran on the extracted core as well, and
+the model row compares the model with the extracted core. The corners are typ
+(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and
+fast_hot (ff, 1.32 V, 125 C, res, cap and hbt bcs), with supply and
+temperature as each row sets them. The [datasheet](doc/datasheet.rst) is
+generated from the same run.
 
 | row | limit | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| box TC, -40 to 125 C at 1.2 V | at most 25 ppm/C | 10.1 | 16.7 | 18.2 | met |
-| VREF at 27 C | 533.5 to 566.5 mV | 551.2 | 554.3 | 549.5 | met |
-| mismatch sigma/mean, 50 seeds | at most 3 % | 2.09 % | | | met |
-| line, 1.08 to 1.32 V, -40 / 125 C | at most 3 mV | 0.25 / 0.17 | 0.31 / 0.26 | 0.15 / 0.10 | met |
-| PSRR at 10 kHz, 1.08 V | at least 35 dB | 50.9 | 48.7 | 49.8 | met |
+| box TC, -40 to 125 C at 1.2 V | at most 25 ppm/C | 3.60 | 15.0 | 8.29 | met |
+| VREF at 27 C | 533.5 to 566.5 mV | 550.7 | 554.3 | 548.7 | met |
+| mismatch sigma/mean, 50 seeds | at most 3 % | 1.98 % | | | met |
+| line, 1.08 to 1.32 V, -40 / 125 C | at most 3 mV | 0.32 / 0.11 | 0.40 / 0.21 | 0.21 / 0.03 | met |
+| PSRR at 10 kHz, 1.08 V | at least 35 dB | 46.9 | 48.1 | 46.6 | met |
 | supply current, 1.2 V, 27 C | at most 60 uA | 48.9 | | | met |
-| settling after a 10 us ramp to 1.08 V | at most 50 us | 30.5 | 34.8 | 39.1 | met |
-| settling after a 1 ms ramp to 1.08 V | at most 1050 us | 884 | 960 | 783 | met |
-| VREF after a 10 us ramp | 528 to 572 mV | 551.2 | 553.3 | 547.9 | met |
-| phase margin, loop A / loop B | at least 45 deg | 76.0 / 79.3 | 78.4 / 81.5 | 72.7 / 77.2 | met |
-| model against transistors, -40 to 125 C | at most 3 mV | 0.36 | 0.38 | 0.31 | met |
-| box TC at typ (stretch) | at most 12 ppm/C | 10.1 | | | met |
-| noise, 10 Hz to 100 kHz (stretch) | at most 400 uVrms | 921 | 935 | 928 | missed |
+| settling after a 10 us ramp to 1.08 V | at most 50 us | 29.0 | 34.8 | 38.7 | met |
+| settling after a 1 ms ramp to 1.08 V | at most 1050 us | 884 | 960 | 782 | met |
+| VREF after a 10 us ramp | 528 to 572 mV | 550.7 | 553.7 | 548.5 | met |
+| phase margin, loop A / loop B | at least 45 deg | 75.6 / 79.6 | 77.9 / 81.8 | 72.2 / 77.5 | met |
+| model against transistors, -40 to 125 C | at most 3 mV | 0.95 | 0.92 | 0.97 | met |
+| box TC at typ (stretch) | at most 12 ppm/C | 3.60 | | | met |
+| noise, 10 Hz to 100 kHz (stretch) | at most 400 uVrms | 926 | 938 | 936 | missed |
+| box TC at typ, bows cancelled (project's own) | at most 5 ppm/C | 3.60 | | | met |
+| VREF's bow after its best line at typ (project's own) | at most 0.2 mV | 0.184 | | | met |
 
 The drawn core alone (`signoff run signoff/dbg_core.toml`, same CI run)
-passes DRC in the kit's KLayout deck, LVS (703 devices and 11 ports match),
+passes DRC in the kit's KLayout deck, LVS (707 devices and 10 ports match),
 extraction, its row (VREF at 27 C on the extracted core at the three corners)
-and its planted layout fault. It measures 538 by 372 um (200050 um2). The two
-planted circuit faults are caught in the same run: the bias pair's NMOS
-cascode gated from VDD by the row psrr, and an amplifier load one micron too
-wide by the row vref (594.1 mV at typ in a design run).
+and its planted layout fault. It measures 524.2 by 373.6 um (195860 um2), and
+the rule script, run by `make test` on it, finds all 764 N+ areas within
+13.5 um of one of 750 contacted substrate ties. The two planted circuit faults
+are caught in the same run: the bias pair's NMOS cascode gated from VDD by the
+row psrr, and an amplifier load one micron too wide by the row vref.
 
-The model's own figures at the three corners (fitted EG 1.062 V, η 2.29,
-rppd tc1 168 ppm/K, amplifier offsets 0.08 to 0.19 mV, a predicted mismatch
-spread of 2.0 %) are listed in the datasheet, and its long records (a 1 K
-grid, 1000 mismatch samples, every corner crossing, made on the fourth cut)
-in [doc/design_runs.rst](doc/design_runs.rst). Its noise figure is
-an estimate and reads about twice the circuit's .noise.
+The curvature cancellation reaches VREF. On the schematic (design runs), VREF
+bows 0.19, 0.20 and 0.18 mV after its best line at typ, slow_cold and
+fast_hot, against 1.50 mV for core A alone and 0.076 mV for the two cores'
+difference at typ; on the fourth cut VREF bowed 0.85 mV. An extraction of the
+drawn core with wire resistance moves VREF at 27 C by +0.16, +0.15 and
++0.18 mV from the capacitance-only one (design runs made before R0A's last
+trim of 0.1 um; +6.9 mV on the fourth cut). Each output copy's ratio to
+its branch spreads by 75, 165 and 57 ppm (a) and 106, 212 and 434 ppm (b) from
+-40 to 125 C, against a target of 50 ppm; four recorded attempts did not
+close it, so it is listed in [signoff/pending](signoff/pending).
 
-VREF peaks at 572, 639 and 787 mV during a 10 us ramp (typ, slow_cold,
-fast_hot, same run) against the project's own limit of 600 mV, and box TC
-exceeds 25 ppm/C at three of the ten corner crossings (design runs on the
-schematic); both are listed, with their reasons, in
-[signoff/pending](signoff/pending). Ten start-up attempts are recorded. The
+The model's own figures at the three corners (fitted EG, η, rppd tc1,
+amplifier offsets and a predicted mismatch spread of 2.0 %) are listed in the
+datasheet, and its long records (a 1 K grid, 1000 mismatch samples, every
+corner crossing, made on this cut) in [doc/design_runs.rst](doc/design_runs.rst).
+Its noise figure is an estimate and reads about twice the circuit's .noise.
+
+VREF peaks at 556, 683 and 726 mV during a 10 us ramp to 1.08 V and at 681,
+778 and 554 mV during a 1 ms ramp (typ, slow_cold, fast_hot, same run)
+against the project's own limit of 600 mV. Box TC exceeds 25 ppm/C at three of
+the ten corner crossings, and PSRR at 1.08 V misses 35 dB at one of them
+(32.7 dB at ss_cold_hbtwcs_resbcs), all design runs on the schematic. These
+are listed, with their reasons, in [signoff/pending](signoff/pending). The
 design review's findings are in [doc/design_review.rst](doc/design_review.rst),
 the failures met on the way in [doc/design_notes.rst](doc/design_notes.rst),
-and the runs made outside CI (each core's bow and the fit, the crossings, the
-noise by device, the model's records and the first cut's runs) in
-[doc/design_runs.rst](doc/design_runs.rst).
+and the runs made outside CI (the copies against their branches, each core's
+bow and the fit, the extraction with wire resistance, the crossings, the noise
+by device and the model's records) in [doc/design_runs.rst](doc/design_runs.rst).
 
 ## Tools
 
@@ -116,7 +134,7 @@ Set up and run the main job, the temperature sweep at typ:
     make tc
 
 Run the tests (pytest, then `signoff run` on every configuration in
-`signoff/`, then the open list):
+`signoff/`, the rule script on the drawn core, then the open list):
 
     make test
 
@@ -125,7 +143,8 @@ the extracted core), `make mc` (50 fixed-seed mismatch samples at typ, on the
 schematic), `make psrr`, `make line`, `make startup`, `make stab` and
 `make noise`. `make layout` draws the core into `build/layout/dbg_core.gds`,
 `make lvs` and `make pex` check and extract it, and `make rules` measures the
-latch-up and wide-metal spacing rules on it. `make model` compares the model
+latch-up and wide-metal spacing rules on it. `make probes` writes the core
+with ammeters in its mirror devices for the copies design run. `make model` compares the model
 with the extracted core at one corner, and `make model-records` runs its long
 records (a 1 K temperature grid, 1000 mismatch samples and every corner
 crossing) into `build/model/`. `make datasheet` rebuilds
@@ -149,7 +168,7 @@ crossing) into `build/model/`. `make datasheet` rebuilds
 | layout/ | the drawn core in Magic Tcl, the EXTBlock step, the kit PCell for the leak dummies and the rule script |
 | spice/ | hand-written top level |
 | bench/ | ngspice testbenches, one per figure family, and the model's block decks in `bench/model/` |
-| bench/design/ | design runs outside CI, with their own configuration `bench/design/design.toml` |
+| bench/design/ | design runs outside CI, with their own configurations `bench/design/design.toml` and `bench/design/dbg_core_rc.toml` (the drawn core with wire resistance) |
 | durabandgap/ | measurements that `.meas` can't make (box TC, PSRR, settling, loop gain), the model and the datasheet generator |
 | tests/ | pytest cases of the measurements, the model, the datasheet generator and the rule script, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | signoff/ | sign-off configurations (the whole reference, and the drawn core alone), the locked limits and the open list |

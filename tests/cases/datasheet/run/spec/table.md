@@ -15,3 +15,5 @@
 | Largest gap between the model's VREF(T) and the transistors' over -40 to 125 C at 1.2 V | at most 3 |  | mV |  |  |  | not measured |
 | Box-method TC at the typical corner | at most 12 | 13.503 | ppm/C | typ vdd=1.2 | 13.503 | 13.503 | missed on the schematic (stretch) |
 | Output noise from 10 Hz to 100 kHz, from .noise | at most 400 | 1269.4 | uVrms | fast_hot | 1161.3 | 1269.4 | missed on the schematic (stretch) |
+| Box-method TC at the typical corner, with both cores' bows cancelled at VREF | at most 5 |  | ppm/C |  |  |  | not measured |
+| VREF's bow after its best straight line over -40 to 125 C at the typical corner | at most 0.2 |  | mV |  |  |  | not measured |
