@@ -88,9 +88,10 @@ the rule script, run by `make test` on it, finds all 764 N+ areas within
 are caught in the same run: the bias pair's NMOS cascode gated from VDD by the
 row psrr, and an amplifier load one micron too wide by the row vref.
 
-The curvature cancellation reaches VREF. On the schematic (design runs), VREF
-bows 0.19, 0.20 and 0.18 mV after its best line at typ, slow_cold and
-fast_hot, against 1.50 mV for core A alone and 0.076 mV for the two cores'
+The curvature cancellation reaches VREF. On the schematic (core_tc design run,
+1 K steps at each corner's supply), VREF bows 0.19, 0.20 and 0.18 mV after its
+best line at typ, slow_cold and fast_hot (the tc bench at 1.2 V in the CI run:
+0.18, 0.24 and 0.13 mV on the extracted core), against 1.50 mV for core A alone and 0.076 mV for the two cores'
 difference at typ; on the fourth cut VREF bowed 0.85 mV. An extraction of the
 drawn core with wire resistance moves VREF at 27 C by +0.16, +0.15 and
 +0.18 mV from the capacitance-only one (design runs made before R0A's last
