@@ -218,12 +218,11 @@ def copies(folder):
     for label, top, bottom in RATIOS:
         ratio = np.abs(current[top] / current[bottom])
         ppm = (ratio / np.interp(27, temperature, ratio) - 1) * 1e6
-        line = np.polyval(np.polyfit(temperature, ppm, 1), temperature)
         figures[f"{label}_27c"] = np.interp(27, temperature, ratio)
         figures[f"{label}_cold_ppm"] = ppm[0]
         figures[f"{label}_hot_ppm"] = ppm[-1]
         figures[f"{label}_spread_ppm"] = np.ptp(ppm)
-        figures[f"{label}_bow_ppm"] = np.ptp(ppm - line)
+        figures[f"{label}_bow_ppm"] = bow_mv(temperature, ppm) / 1e3
     return figures
 
 
