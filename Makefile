@@ -1,7 +1,7 @@
 PYTHON ?= build/venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/durabandgap.toml
-CELLS := dbg_core dbg_amp dbg_startup dbg_bias
+CELLS := dbg_core dbg_amp dbg_startup dbg_bias dbg_ready
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CORNER ?= typ

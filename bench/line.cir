@@ -8,7 +8,8 @@ vsupply supply 0 pwl(0 0 10u 1.08 300u 1.08 305u 1.14 500u 1.14 505u 1.20 700u 1
 + 705u 1.26 900u 1.26 905u 1.32 1100u 1.32)
 rsupply supply vdd 10
 cload vref 0 2p
-xdut vdd 0 vref durabandgap
+cready ready 0 50f
+xdut vdd 0 vref ready durabandgap
 
 .control
 tran 0.2u 1100u

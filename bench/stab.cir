@@ -11,6 +11,8 @@ xampb vdd 0 b2 b1 outb ibb dbg_amp
 xkicka vdd 0 ga ga dbg_startup
 xkickb vdd 0 gb gb dbg_startup
 xbias vdd 0 ga casp casn iba ibb dbg_bias
+xready vdd 0 vref ready gb a1 a2 b1 b2 dbg_ready
+cready ready 0 50f
 
 * probes between each amplifier output and its gate line; dbg_bias stays on the loop side
 vprobea outa ga dc 0 ac {probe_va}
@@ -25,6 +27,15 @@ iprobeb 0 outb dc 0 ac {probe_ib}
 .nodeset v(casp)={vdd-0.611+0.72e-3*ns_dt} v(casn)={0.610-1.3e-3*ns_dt}
 .nodeset v(xbias.pm)={vdd-0.437+0.7e-3*ns_dt} v(xbias.nm)={0.221-0.85e-3*ns_dt} v(iba)={0.635-0.75e-3*ns_dt} v(ibb)={0.635-0.75e-3*ns_dt}
 .nodeset v(xcore.qa2)={0.525-1.88e-3*ns_dt} v(xcore.qb2)={0.578-1.8e-3*ns_dt} v(xcore.nin)={0.312-0.45e-3*ns_dt} v(xcore.ns)={0.313-0.41e-3*ns_dt} v(xcore.nin2)={0.609-1.2e-3*ns_dt}
+.nodeset v(xready.da1)={vdd-0.356-1.10e-3*ns_dt} v(xready.da2)={vdd-0.356-1.10e-3*ns_dt} v(xready.db1)={vdd-0.357-1.10e-3*ns_dt} v(xready.db2)={vdd-0.357-1.10e-3*ns_dt} v(xready.g)={vdd-0.415-0.98e-3*ns_dt}
+.nodeset v(xready.hold)={0.000+0.01e-3*ns_dt} v(xready.ka1)={vdd-0.171+2.88e-3*ns_dt} v(xready.ka1b)={0.005+0.11e-3*ns_dt} v(xready.ka2)={vdd-0.170+2.86e-3*ns_dt} v(xready.ka2b)={0.005+0.11e-3*ns_dt}
+.nodeset v(xready.kb1)={vdd-0.167+2.81e-3*ns_dt} v(xready.kb1b)={0.004+0.10e-3*ns_dt} v(xready.kb2)={vdd-0.166+2.79e-3*ns_dt} v(xready.kb2b)={0.004+0.10e-3*ns_dt} v(xready.kn)={0.254-0.91e-3*ns_dt}
+.nodeset v(xready.nb)={0.199-0.85e-3*ns_dt} v(xready.nokb)={0.000+0.00e-3*ns_dt} v(xready.nq)={0.228-1.00e-3*ns_dt} v(xready.ok)={vdd-0.015+0.33e-3*ns_dt} v(xready.p)={0.631-0.03e-3*ns_dt}
+.nodeset v(xready.pe)={vdd-0.017+0.38e-3*ns_dt} v(xready.peb)={0.000+0.00e-3*ns_dt} v(xready.pl)={0.365-0.00e-3*ns_dt} v(xready.rn)={0.000+0.01e-3*ns_dt} v(xready.rw)={vdd-0.019+0.42e-3*ns_dt}
+.nodeset v(xready.rwb)={0.000+0.00e-3*ns_dt} v(xready.su)={vdd-0.157-0.12e-3*ns_dt} v(xready.sub)={0.000+0.01e-3*ns_dt} v(xready.t1)={vdd-0.012+0.25e-3*ns_dt} v(xready.t2)={vdd-0.012+0.25e-3*ns_dt}
+.nodeset v(xready.ta)={0.478-0.12e-3*ns_dt} v(xready.tb)={0.524-0.03e-3*ns_dt} v(xready.x)={0.048+0.05e-3*ns_dt} v(xready.xb)={vdd-0.003+0.05e-3*ns_dt} v(xready.xd)={0.000+0.00e-3*ns_dt}
+.nodeset v(xready.xe)={0.000+0.00e-3*ns_dt} v(xready.y)={0.154+0.88e-3*ns_dt}
+.nodeset v(ready)={vdd}
 
 .control
 * the nodesets at this run's temperature

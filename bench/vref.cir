@@ -6,7 +6,8 @@
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
 cload vref 0 2p
-xdut vdd 0 vref durabandgap
+cready ready 0 50f
+xdut vdd 0 vref ready durabandgap
 
 .control
 tran 0.1u 300u

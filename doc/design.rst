@@ -116,7 +116,7 @@ Blocks
      - contents
    * - durabandgap
      - spice/durabandgap.spice
-     - the top level, ports VDD VSS VREF
+     - the top level, ports VDD VSS VREF READY
    * - dbg_core
      - xschem/dbg_core.sch, layout/dbg_core.tcl
      - both junction arrays with their leak dummies (724 instances), the rppd ladders R1A and
@@ -135,6 +135,11 @@ Blocks
      - xschem/dbg_bias.sch
      - the CASP stack that follows VDD, the CASN replica, and the amplifiers' bias from a
        cascoded self-biased current
+   * - dbg_ready
+     - xschem/dbg_ready.sch
+     - a window on each amplifier's inputs, a supply trip, a core-current check and a supply
+       dip detector, the release and READY timers, the thick-oxide switch that holds VREF at
+       VSS, and the READY output
 
 The leaf schematics are drawn in xschem as wired circuits, with the reason for
 each size beside the device. The junction arrays and the ladders are vector
@@ -214,6 +219,69 @@ has, both gate lines sit low and both cores run above their current. With the
 0.57 to 0.79 V after a 10 us ramp; with the earlier 120/20 um stage it lasted
 some 25 us at about 1 V (Design notes, attempt 10).
 
+Power-up and READY
+------------------
+
+dbg_ready holds VREF at VSS through a 4/1 um thick-oxide NMOS until both loops
+hold and the supply is high enough, lets it go, and raises READY a second timer
+later, once VREF is within 1 %. A supply monitor gated by READY therefore never
+compares against a VREF on its way up, and a regulator fed from VREF never sees
+it overshoot. The hold, not READY, keeps VREF down, because the a copy drives
+VREF as soon as core A conducts, while b I_B waits for the sink's two gates and
+for core B.
+
+The release needs every one of seven conditions at once, each an analog
+detector followed by a current-starved inverter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - detector
+   * - loop A and loop B hold
+     - an NMOS pair on each amplifier's inputs with a tail from an always-on bias (a
+       0.5/200 um PMOS with its gate at VSS, about 80 nA); each side's current, copied, must
+       beat a reference at 0.4 of the tail, so the inputs must lie within about 0.4 n V_T
+       (10 to 20 mV)
+   * - the supply is above its trip
+     - a copy of core B's current into 7.5 mm of rppd gives p and a tap pl; VDD must exceed pl
+       by a 0.5/50 um PMOS's threshold at a copy of core B's current. The trip follows a
+       junction-like slope: READY rises at 1.070 V at slow_cold, 1.036 V at typ and 0.987 V at
+       fast_hot on a 1 ms ramp to 1.08 V (trip design run), 36 to 141 mV above the supply at
+       which VREF is within 1 %
+   * - core B runs at its own current
+     - p must exceed the gate voltage of a 0.5/128 um NMOS at a copy of core B's current, which
+       sits near its zero-temperature-coefficient point (0.52 to 0.53 V at every corner), so core
+       B must carry at least about 85 % of its running current. At a low supply both cores can
+       hold their loops at a lower current, and every comparison against a copy of their own
+       current then passes
+   * - no supply dip in progress
+     - g follows VDD less a PMOS threshold on a 1.2 pF cmim and can fall only at about
+       50 mV/us. A PMOS from VDD gated by g, mirrored, must beat the always-on bias; a faster
+       fall of about 30 mV turns it off and x rises. x also pulls READY down directly
+       (ORF), within 44 to 68 ns of the start of a 1 us fall (dip bench)
+
+The seven go into a wired NOR with a weak pull-up, so no series stack leaves a
+node floating. The release timer (a copy of core B's current into a 24 um
+cmim) runs while all seven hold and is reset at once when one fails; it gives
+about 6 us. The hold's inverter then lets VREF go, VREF rises with
+R_out C_load and the a copy's recovery (4 to 6 us to within 1 %), and the ready
+timer (27 um cmim) raises READY about 7 us after the release. The release
+timer covers the last part of the loops' settling, because the window lets
+them pass 10 to 20 mV before they have settled and VREF moves by 15 mV per mV
+of loop A's error.
+
+Every detector drives a current-starved inverter (0.5/10 um) and all the logic
+runs at a few microamps at most. A strong gate that sits at its threshold while
+a detector's output crosses slowly draws tens of microamps, whose change
+through the 10 Ohm source moves VDD, the core and the detectors together, and
+ngspice then lost its time step (Design notes).
+
+Static current is 0.84 uA at typ, 0.65 uA at slow_cold and 2.2 uA at
+fast_hot (a scratch run with an ammeter in dbg_ready's supply), from the always-on bias and its
+mirrors, the rppd chain and leakage. The thick-oxide hold switch leaks 47 pA at
+125 C against the 1.9 nA (0.5 mV through R_out) allowed.
+
 Benches
 -------
 
@@ -237,7 +305,12 @@ Benches
      - psrr_db at 10 kHz
    * - bench/startup.cir
      - supply ramp from 0 to the corner's supply in tramp
-     - vref_mv, settle_us, enter_us, vref_peak_mv, each start-up's release
+     - vref_mv, settle_us, enter_us, vref_peak_mv, each start-up's release, and READY's
+       ready_us, ready_out_count and ready_end
+   * - bench/dip.cir
+     - 10 us ramp, then the supply falls to 0.5 V in 1 us at 110 us, rests 19 us and returns
+       in 1 us
+     - vref_peak_mv and, counted from the supply's return, ready_us and ready_out_count
    * - bench/stab.cir
      - loop gain at each amplifier output by voltage and current injection
      - pm_a_deg, pm_b_deg, the crossover and the loop gain at 10 kHz
@@ -261,6 +334,17 @@ sets ns_t to the run's temperature (``$temp``) and resets
 the circuit before its first analysis; the DC temperature sweeps start there
 too (on the 5 C grid: 25 C at typ, -40 C at slow_cold, 125 C at fast_hot) and
 run out to both ends.
+
+READY is read as high while it is above half of VDD and above 0.1 V, as a CMOS
+input reads it. ready_out_count counts the separate stretches in which READY is
+high while VREF is more than 1 % from its final value, ready_us is READY's last
+rise, and ready_end says that READY is high through the final 50 us. The
+start-up, dip, psrr and noise benches run with a relative tolerance of 1e-3
+(Design notes, Time steps lost at READY's edges), and psrr and noise take their
+operating point from a transient with a 10 us supply ramp (ngspice's optran),
+because a DC operating point of the whole reference with dbg_ready converged
+at slow_cold and fast_hot but not at typ, and with KLU once found the held
+state. READY carries 50 fF in every bench.
 
 The settling time counts from t = 0 to the last exit from
 a 1 % band around the final VREF, and no settling time is given unless the

@@ -588,6 +588,116 @@ VREF peaked at 709 mV after a 10 us ramp at slow_cold (639 mV on the fourth
 cut, schematic). The start-up peak is a row of the project's own that stays
 listed in signoff/pending until a VREF hold is built.
 
+Sixth cut: READY and the VREF hold
+----------------------------------
+
+The runs named here are scratch benches in build/design/ready and build/design/dbg
+(not kept), on the schematic core unless a note names the extracted one.
+
+Overshoot reproduced
+~~~~~~~~~~~~~~~~~~~~
+
+Before dbg_ready, a 10 us ramp followed by a dip to 0.5 V for 20 us peaked at
+566, 704 and 947 mV at typ, slow_cold and fast_hot (the dip's return at
+slow_cold and fast_hot, the ramp at typ), on the extracted core.
+
+Hold switch leaking when hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 4/2 um core NMOS as the hold switch leaked so much at fast_hot that VREF read
+about 530 mV instead of 548 mV. Alone, a 3/10 um core NMOS leaks 20 nA at
+0.55 V and 125 C, a stack of two 9 nA. The switch is a 4/1 um thick-oxide NMOS,
+46 pA at 125 C, which still pulls 28 uA at 0.2 V from a 1.08 V gate at
+slow_cold. VREF is held at or near VSS from about 0.7 V of supply, and rises to
+0.2 to 0.4 V while the supply rests at 0.5 V, where the thick-oxide gate is
+below its threshold.
+
+Windows too wide, and weak at 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With references at a quarter of the tail the loop windows were about 40 mV
+wide and passed while the loops at slow_cold still oscillated with the
+start-up's kicks, so VREF peaked at 0.62 V after the release. At 0.45 of the
+tail the k nodes sat at 0.83 V of 1.32 V at fast_hot, because the pair's tail
+had little headroom at A1's 0.41 V, and the NAND that read them drew enough to
+hold the release timer's reset on. The pairs are now 16/4 um, the references
+0.4 of the tail, and a release timer of about 6 us covers the loops' last
+10 to 20 mV.
+
+Supply trips fooled at a low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A replica of core B's branch (a copy of its gate line and cascode into a long
+diode) delivered its current from 0.6 V up, because CASP collapses at a low
+supply and gives every cascode room. A comparison of VDD with a copy of core
+B's current in rppd passed too, because at 0.6 to 0.8 V both cores hold their
+loops at a lower current, and every reference made from the always-on bias
+weakens faster than the cores. The supply trip now compares VDD with rppd and a
+PMOS threshold, both at copies of core B's current, and a second check
+requires core B's copy to pull p above a 0.5/128 um NMOS's gate voltage at a
+copy of core B's current, which lies near its zero-temperature-coefficient point.
+
+Time steps lost at READY's edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With dbg_ready in place, ngspice stopped with "Timestep too small" (naming one
+of the core's npn13G2 instances) at the moments when a detector output crossed
+a logic threshold slowly: the window outputs as the loops settled, the supply
+trip on a 1 ms ramp, the release and READY timers, and the recovery after a
+dip. The stop moved with any change and with the tolerance. The same deck ran
+through with the bench's 10 Ohm source cut to 1 mOhm, and with dbg_ready fed
+from a separate ideal supply, and the reference without dbg_ready ran through
+at the same tolerance. Turning off self-heating in the npn13G2 instances did not help.
+A strong gate sitting at its threshold draws tens of microamps, which through
+the 10 Ohm source move VDD, the core and every detector referred to VDD. Every
+inverter that reads a detector is now current-starved (0.5/10 um, and
+0.15/2 um for the fast dip path), the logic is at L of 2 to 4 um, and the
+all-good and READY gates are wired NORs with a weak pull-up, so no series stack
+leaves a node floating. A hysteresis loop on the supply trip (a PMOS switched
+in by the release) also stopped the simulator and was removed. A filtered
+supply for the logic (10 kOhm or 1 kOhm with the decoupling cmim) made things
+worse. The start-up and dip benches run at a relative tolerance of 1e-3; at
+1e-4 the slow_cold dip still stopped once after the fixes.
+
+The DC operating point of the whole reference with dbg_ready then failed at
+typ (gmin and source stepping both failed, and ngspice fell back to a
+transient operating point that ran for more than ten minutes), with or without
+nodesets on dbg_ready's nodes, with more iterations, more gmin steps or other
+pivoting; it converged at slow_cold and fast_hot. KLU found it at typ, but
+ngspice's .noise does not run with KLU, and the psrr bench with KLU found the
+held state (VREF at 3 mV) at slow_cold. The psrr and noise benches now take
+their operating point from a short transient with a 10 us supply ramp
+(``optran 1 0 0 50n 150u 10u``), which is how the circuit reaches it. The tc,
+stab and model benches still converge from their nodesets.
+
+READY late on a dip
+~~~~~~~~~~~~~~~~~~~
+
+On a fall from 1.2 V to 0.5 V in 1 us, VREF leaves its 1 % band 75 to 100 ns
+after the fall begins, when the supply has dropped by 60 to 80 mV, because the
+gate lines cannot follow. The supply trip comes too late, and the first dip
+detector, a PMOS from VDD gated by a held copy of VDD against a reference
+current, rode down with VDD through the PMOS and let READY fall about 1 us late.
+A detector with g following VDD and the held copy as the PMOS's source stopped
+the simulator. The dip detector now mirrors the held-gate PMOS's current onto
+x against the always-on bias, so x sits at VSS and rises when the supply falls
+by about 30 mV faster than 50 mV/us, and x takes READY down through its own
+NMOS. READY falls 28, 56 and 8 ns before VREF leaves its band at typ,
+slow_cold and fast_hot (dip bench, extracted core). A fast supply drop of more
+than about 30 mV therefore also takes READY low for about 15 us.
+
+Noise
+~~~~~
+
+The noise post of the design run noise_parts now ranks by noise source, adds
+each device's own sources, and checks that the sum of squares meets
+onoise_total (within 1e-8 at the three corners). At typ amplifier A gives
+58 % of the noise power (RD 16.7 %, its loads 9.9 and 9.1 %, its input pair
+7.3 and 6.9 %), amplifier B 17 %, the core 16 % and the bias 8 %; flicker is
+7 %. The core's mirror devices alone give 350 to 370 uVrms, flat up to the
+loops' 60 kHz bandwidth. Seven attempts on the amplifier are listed below; the
+best that starts at every corner is the present amplifier.
+
 Misses recorded
 ---------------
 
@@ -664,6 +774,36 @@ Misses recorded
    * - copies_tracking
      - 4, twelve sizings of the sink units, sink cascodes and PMOS cascodes
      - b at best 198, 255 and 103 ppm (sink units 24/30 um); not kept
+   * - noise
+     - 1, tail 8/10 um alone
+     - 578 uVrms at typ, VREF 14.8 mV low from the load's offset; not kept
+   * - noise
+     - 2, tail 4.6 times and loads 20/20 um in four fingers
+     - 610 uVrms; VREF at slow_cold oscillates between 260 and 420 mV after start-up; not kept
+   * - noise
+     - 3, as 2 with CC four times (164 um square)
+     - 621 uVrms, margins 99 to 115 deg; slow_cold settles only after about 100 us; not kept
+   * - noise
+     - 4, as 3 with RD 100 um and CD 126 um square
+     - 552, 535 and 581 uVrms; VREF ends at 245 mV at slow_cold; not kept
+   * - noise
+     - 5, as 3 with RD 100 um
+     - VREF ends at 231 mV at slow_cold; not kept
+   * - noise
+     - 6, RD 100 um alone
+     - 896 uVrms; the bias copy's and diode's noise rise when RD stops filtering them; not kept
+   * - noise
+     - 7, a three-times tail with loads 15 um and CC 100 um
+     - VREF oscillates at slow_cold, as in 2; not kept
+   * - ready_valid_dip
+     - 1, dip detector on a held g, kd riding with VDD
+     - READY falls 0.2 to 1.2 us after VREF leaves its band
+   * - ready_valid_dip
+     - 2, held h as the source of a PMOS gated by a following g
+     - ngspice stopped at typ and slow_cold; not kept
+   * - ready_valid_dip
+     - 3, mirrored held-gate detector with its own NMOS on READY
+     - count 0 at the three corners, 8 to 56 ns to spare; kept
    * - line
      - second cut with the first cut's start-up
      - missed at fast_hot and -40 C, because the core has not started when the first step at

@@ -383,3 +383,56 @@ times at fast_hot and 2.00 times at ff_hot_low_supply. Line holds within
 0.40 mV at slow_cold, and 50 mismatch seeds give 2.09 % against 2.25 % for the
 fourth cut, a change within the sampling noise because the two sets share only
 part of their draws.
+
+The third round also found the cases below in the power-up, READY and noise
+plans; the sixth cut answers them.
+
+.. list-table:: Cases of the third round, answered in the sixth cut
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - VREF overshoots on every fast supply trajectory: 572 to 787 mV after a 10 us ramp,
+       921 mV when a dip to 0.5 V ends at fast_hot, above 600 mV for 1 ms of a 10 ms ramp,
+       and an oscillation while the supply rests at 0.7 V at slow_cold (entry 6).
+     - high
+     - dbg_ready holds VREF at VSS through a thick-oxide switch until the loops hold, core B
+       runs at its own current, no dip is in progress and the supply is above its trip. VREF
+       peaks at 552 to 555 mV on the 10 us and 1 ms ramps and the dip at the three corners.
+     - The rows peak_10us, peak_1ms and peak_dip; the design runs of Power-up and READY
+       (ramps of 1 us and 10 ms, a dip to 0.8 V, a rest at 0.7 V, a slow fall, the ten
+       crossings).
+   * - Noise 921 to 935 uVrms; the design runs ranked by ngspice's per-device totals, which
+       are wrong for the kit's OSDI devices (entries 7 and 12).
+     - medium
+     - The noise design run ranks by source and checks the sum against the total. Seven
+       attempts on the amplifier's tail, loads, CC, RD and CD lowered the noise to 535 to
+       610 uVrms but broke start-up at slow_cold; the core's mirrors alone give 350 to
+       370 uVrms inside the loops' bandwidth. Not met; listed in signoff/pending.
+     - The noise_parts design run at the three corners (Design notes, Noise).
+   * - READY rising with the hold's release reads a good supply for 1.8 us while VREF is
+       near 0 V (entry 10).
+     - high
+     - READY rises a second timer (about 7 us) after the release, and VREF is within 1 % 4
+       to 6 us after the release.
+     - The rows ready_valid_10us, ready_valid_1ms and ready_valid_dip (READY high while VREF
+       is more than 1 % off, counted), and the planted fault of the ready timer's capacitor.
+   * - No fixed delay fits; a timer long enough at fast_hot breaks 50 us at slow_cold
+       (entry 11).
+     - high
+     - The release follows windows on both amplifiers' inputs and the core-current check; the
+       timers only cover the loops' last 10 to 20 mV and VREF's rise. READY at 38.7, 45.5
+       and 40.1 us after a 10 us ramp.
+     - The row ready_10us (at most 50 us) at the three corners.
+   * - A trip where the cores regulate is not where VREF is within 1 %; a junction-referenced
+       trip moves from 0.94 V cold to 0.56 V hot (entry 13).
+     - medium
+     - The within-1 % supply was measured first (supply_dc design run: 0.952, 1.034 and
+       0.846 V at typ, slow_cold and fast_hot, up to 1.044 V at the crossings). The trip
+       compares VDD with core B's current in rppd plus a PMOS threshold, and sits between
+       that supply and 1.08 V.
+     - The supply_dc and trip design runs at the three corners and ten crossings (Design
+       runs).

@@ -1488,3 +1488,425 @@ comes up within 1 µs of the release (GB falls 0.3 V below VDD), driven by
 amplifier B, which is biased from core A, and VREF is back within 1 % of
 550 mV 27 to 36 µs after the release. The last column is the last crossing of
 544.5 mV.
+
+Power-up and READY
+------------------
+
+These runs are of the reference with dbg_ready, on frozen copies of the five schematic netlists
+in ``build/design/runs/nl``. They go through ``build/design/runs/design_runs.toml``, a copy of
+``bench/design/design.toml`` whose ``[library]`` reads those copies. The benches startup_ready
+and dip_ready run ``bench/startup.cir`` and ``bench/dip.cir`` with the posts of
+``signoff/durabandgap.toml``. The benches rest, fall and trip run the new decks
+``bench/design/rest.cir``, ``bench/design/fall.cir`` and ``bench/design/trip.cir``, whose
+figures come from ngspice measures. Each run was made once. The two runs that stopped with
+"Timestep too small" were repeated once with reltol=1e-4 in place of 1e-3, from copies of their
+decks kept in ``build/design/runs``. ``build/design/runs/design_runs_retry.toml`` is the runs'
+copy with those two decks as the benches startup_reltol4 and fall_reltol4.
+
+.. code-block:: sh
+
+   T=build/design/runs/design_runs.toml
+   X=ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs,ff_hot_low_supply,ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
+   signoff sim $T startup_ready --corner typ,slow_cold,fast_hot --at tramp=1e-2 -j 3 --out build/design/runs/ramp_10ms
+   signoff sim $T startup_ready --corner typ,slow_cold,fast_hot --at tramp=1e-6 -j 3 --out build/design/runs/ramp_1us
+   signoff sim $T dip_ready --corner typ,slow_cold,fast_hot --at vdip=0.8 -j 3 --out build/design/runs/dip_08
+   signoff sim $T rest --corner typ,slow_cold,fast_hot -j 3 --out build/design/runs/rest
+   signoff sim $T fall --corner typ,slow_cold,fast_hot --at vdd=1.08 -j 3 --out build/design/runs/fall
+   signoff sim $T startup_ready --corner $X --at tramp=1e-5 -j 3 --out build/design/runs/ramp_10us_crossings
+   signoff sim $T trip --corner typ,slow_cold,fast_hot,$X --at tramp=1e-3 --at vdd=1.08 -j 3 --out build/design/runs/trip
+   signoff sim build/design/runs/design_runs_retry.toml startup_reltol4 --corner ss_cold_hbtbcs_reswcs --at tramp=1e-5 --out build/design/runs/retry_10us
+   signoff sim build/design/runs/design_runs_retry.toml fall_reltol4 --corner slow_cold --at vdd=1.08 --out build/design/runs/retry_fall
+
+Settling is the last entry of VREF into 1 % of its final value, the mean of the last 50 µs,
+counted from the run's start. The count is the number of times READY is high while VREF is more
+than 1 % from that final value. READY reads high above half the supply and above 0.1 V.
+
+.. list-table:: Ramps of 1 µs and 10 ms to the corner's supply (design_runs.toml, bench startup_ready, typ, slow_cold, fast_hot, build/design/runs/ramp_1us and ramp_10ms)
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - VREF peak (mV)
+     - Settling (µs)
+     - READY (µs)
+     - Count
+   * - typ
+     - 1 µs
+     - 551.70
+     - 28.42
+     - 30.81
+     - 0
+   * - slow_cold
+     - 1 µs
+     - 554.95
+     - 35.37
+     - 38.36
+     - 0
+   * - fast_hot
+     - 1 µs
+     - 548.70
+     - 28.40
+     - 30.80
+     - 0
+   * - typ
+     - 10 ms
+     - 551.90
+     - 8490.0
+     - 8491.5
+     - 0
+   * - slow_cold
+     - 10 ms
+     - 553.71
+     - 9718.1
+     - 9720.6
+     - 0
+   * - fast_hot
+     - 10 ms
+     - 549.09
+     - 7356.8
+     - 7358.0
+     - 0
+
+READY rises 1.2 to 3.0 µs after VREF settles in all six runs. On the 10 ms ramps both happen
+before the ramp ends.
+
+.. list-table:: Dip to 0.8 V from 110 to 131 µs (design_runs.toml, bench dip_ready, --at vdip=0.8, typ, slow_cold, fast_hot, build/design/runs/dip_08)
+   :header-rows: 1
+
+   * - Corner
+     - VREF peak (mV)
+     - Settling (µs)
+     - READY after the supply returns (µs)
+     - Count
+   * - typ
+     - 551.70
+     - 141.33
+     - 12.10
+     - 0
+   * - slow_cold
+     - 554.95
+     - 146.45
+     - 18.09
+     - 0
+   * - fast_hot
+     - 548.75
+     - 141.18
+     - 13.74
+     - 0
+
+The parameter reached the deck, and the supply node sat at 0.799 to 0.800 V in the dip at the
+three corners. VREF left the 1 % band during the dip and was back in it 10.2 to 15.5 µs after
+the supply returned. Its peak over the run lies at most 1.3 mV above its final value.
+
+The rest deck ramps the supply to 0.7 V in 10 µs, holds it to 510 µs and ramps it to the
+corner's supply by 520 µs. Its measures read VREF and READY from 10 to 510 µs, and VREF's
+peak-to-peak from 310 to 510 µs.
+
+.. list-table:: Rest at 0.7 V for 500 µs (design_runs.toml, bench rest, typ, slow_cold, fast_hot, build/design/runs/rest)
+   :header-rows: 1
+
+   * - Corner
+     - VREF peak in the rest (mV)
+     - VREF at the rest's end (mV)
+     - VREF peak-to-peak, 310 to 510 µs (mV)
+     - READY's highest in the rest (mV)
+     - VREF peak, whole run (mV)
+     - Settling (µs)
+     - READY after the final ramp (µs)
+     - Count
+   * - typ
+     - 104.37
+     - 104.37
+     - 0
+     - 0.10
+     - 551.56
+     - 531.59
+     - 13.86
+     - 0
+   * - slow_cold
+     - 310.10
+     - 277.18
+     - 0
+     - 0.05
+     - 554.79
+     - 539.15
+     - 22.03
+     - 0
+   * - fast_hot
+     - 87.36
+     - 74.55
+     - 0.00001
+     - 0.01
+     - 548.72
+     - 526.40
+     - 10.02
+     - 0
+
+READY stayed low and VREF stayed below 572 mV through the rest at all three corners. VREF sat
+still in the last 200 µs of the rest, so it did not oscillate. VREF's peak over the run lies at
+most 1.1 mV above its final value, and READY rose 2.3 to 3.6 µs after VREF settled.
+
+The fall deck ramps the supply to 1.08 V in 10 µs and lets it fall to 0 V from 200 to
+1200 µs. The reference is VREF's mean from 150 to 200 µs. READY's fall is its last in the run,
+and VREF's exit from 1 % of the reference is its first after 200 µs. A flag marks any sample of
+the whole run with READY high and VREF out of the band.
+
+.. list-table:: Slow fall from 1.08 V to 0 V in 1 ms (design_runs.toml, bench fall, --at vdd=1.08, typ, slow_cold, fast_hot, build/design/runs/fall, slow_cold from design_runs_retry.toml in build/design/runs/retry_fall)
+   :header-rows: 1
+
+   * - Corner
+     - VREF before the fall (mV)
+     - VREF peak (mV)
+     - READY falls (µs)
+     - Supply at READY's fall (V)
+     - VREF at READY's fall (mV)
+     - VREF leaves 1 % (µs)
+     - READY high with VREF out of 1 %
+   * - typ
+     - 550.87
+     - 551.87
+     - 267.11
+     - 1.0070
+     - 550.87
+     - 267.20
+     - no
+   * - slow_cold (reltol=1e-4)
+     - 553.71
+     - 555.15
+     - 238.53
+     - 1.0379
+     - 550.17
+     - 238.60
+     - no
+   * - fast_hot
+     - 548.48
+     - 548.77
+     - 311.28
+     - 0.9592
+     - 548.38
+     - 311.39
+     - no
+
+READY falls before VREF leaves the band at all three corners, and VREF leaves it 0.07 to
+0.11 µs later. The supply at READY's fall lies 55 mV (typ), 4 mV (slow_cold) and 113 mV
+(fast_hot) above the supply at which VREF leaves 1 % in the supply_dc run from 1.32 V.
+
+.. list-table:: 10 µs ramp to the corner's supply at the ten crossings (design_runs.toml, bench startup_ready, --at tramp=1e-5, build/design/runs/ramp_10us_crossings, ss_cold_hbtbcs_reswcs from design_runs_retry.toml in build/design/runs/retry_10us)
+   :header-rows: 1
+
+   * - Corner
+     - VREF peak (mV)
+     - Settling (µs)
+     - READY (µs)
+     - Count
+   * - ss_cold_hbtwcs_resbcs
+     - 556.92
+     - 38.57
+     - 40.83
+     - 0
+   * - ss_cold_hbtbcs_reswcs (reltol=1e-4)
+     - 549.44
+     - 39.61
+     - 42.52
+     - 0
+   * - ff_hot_low_supply
+     - 548.77
+     - 38.48
+     - 39.18
+     - 0
+   * - ff_hot_hbtwcs_resbcs
+     - 558.63
+     - 39.85
+     - 40.66
+     - 0
+   * - ss_cold_fast_passives
+     - 551.46
+     - 36.94
+     - 38.21
+     - 0
+   * - ff_hot_slow_passives
+     - 554.55
+     - 42.60
+     - 45.61
+     - 0
+   * - sf_cold
+     - 552.55
+     - 37.00
+     - 39.15
+     - 0
+   * - sf_hot
+     - 551.12
+     - 39.36
+     - 38.50
+     - 1
+   * - fs_cold
+     - 551.87
+     - 41.04
+     - 42.71
+     - 0
+   * - fs_hot
+     - 550.93
+     - 46.37
+     - 47.69
+     - 0
+
+VREF stays within 9 mV of 550 mV at every crossing, and READY is high within 48 µs. At sf_hot
+READY rose at 38.50 µs, 0.86 µs before VREF entered the 1 % band, so the count there is 1.
+
+``bench/design/trip.cir`` is ``bench/startup.cir`` with measures of the supply node and VREF
+where READY rises, first and last. The within-1 % supply is the lowest supply at which VREF stays within
+1 % of its running value in the earlier supply_dc run (``build/design/supply``).
+
+.. list-table:: READY's supply at its rise on a 1 ms ramp to 1.08 V against the within-1 % supply (design_runs.toml, bench trip, --at tramp=1e-3 --at vdd=1.08, the three corners and the ten crossings, build/design/runs/trip)
+   :header-rows: 1
+
+   * - Corner
+     - Within 1 % (V)
+     - READY rises (µs)
+     - Supply at READY's rise (V)
+     - Above the within-1 % supply (mV)
+     - Below 1.08 V (mV)
+     - VREF peak (mV)
+     - Count
+   * - typ
+     - 0.952
+     - 959.38
+     - 1.0356
+     - 83.6
+     - 44.4
+     - 551.90
+     - 0
+   * - slow_cold
+     - 1.034
+     - 990.67
+     - 1.0695
+     - 35.5
+     - 10.5
+     - 554.64
+     - 0
+   * - fast_hot
+     - 0.846
+     - 914.38
+     - 0.9869
+     - 140.9
+     - 93.1
+     - 549.13
+     - 0
+   * - ss_cold_hbtwcs_resbcs
+     - 1.044
+     - 1014.63
+     - 1.0794
+     - 35.4
+     - none, after the ramp
+     - 556.86
+     - 0
+   * - ss_cold_hbtbcs_reswcs
+     - 1.024
+     - 985.56
+     - 1.0640
+     - 40.0
+     - 16.0
+     - 549.01
+     - 0
+   * - ff_hot_low_supply
+     - 0.846
+     - 914.38
+     - 0.9869
+     - 140.9
+     - 93.1
+     - 549.13
+     - 0
+   * - ff_hot_hbtwcs_resbcs
+     - 0.860
+     - 923.74
+     - 0.9970
+     - 137.0
+     - 83.0
+     - 558.97
+     - 0
+   * - ss_cold_fast_passives
+     - 1.036
+     - 1007.36
+     - 1.0794
+     - 43.4
+     - none, after the ramp
+     - 551.42
+     - 0
+   * - ff_hot_slow_passives
+     - 0.840
+     - 888.61
+     - 0.9592
+     - 119.2
+     - 120.8
+     - 554.84
+     - 0
+   * - sf_cold
+     - 0.970
+     - 939.76
+     - 1.0145
+     - 44.5
+     - 65.5
+     - 552.52
+     - 0
+   * - sf_hot
+     - 0.838
+     - 923.43
+     - 0.9968
+     - 158.8
+     - 83.2
+     - 551.77
+     - 0
+   * - fs_cold, first rise
+     - 1.028
+     - 855.20
+     - 0.9231
+     - -104.9
+     - 156.9
+     - 738.23
+     - 1
+   * - fs_cold, last rise
+     - 1.028
+     - 977.57
+     - 1.0553
+     - 27.3
+     - 24.7
+     - 738.23
+     - 1
+   * - fs_hot
+     - 0.898
+     - 967.12
+     - 1.0440
+     - 146.0
+     - 36.0
+     - 551.23
+     - 0
+
+At ten of the thirteen corners READY rises once, between the within-1 % supply and 1.08 V,
+with 35.5 mV or more above the former and 10.5 mV or more below the latter. At
+ss_cold_hbtwcs_resbcs and ss_cold_fast_passives READY rises 14.6 and 7.4 µs after the ramp has
+ended, at the full supply, so these runs do not show a trip below 1.08 V. fast_hot and
+ff_hot_low_supply are the same models at 1.08 V and give the same figures.
+
+At fs_cold READY rose first at 855.20 µs, with the supply at 0.923 V, 105 mV below its
+within-1 % supply, and VREF at 738 mV. The run's raw file shows READY high until 859.0 µs and
+VREF back near 27 mV after it. READY rose for good at 977.57 µs at 1.055 V. This run misses
+both the 572 mV peak and the zero count.
+
+Failures and stops
+~~~~~~~~~~~~~~~~~~
+
+- The 10 µs ramp at ss_cold_hbtbcs_reswcs stopped with "Timestep too small" at 45.09 µs, in
+  the junction xdut.xcore.xqla[35]. The repeat with reltol=1e-4 finished, and its row above is
+  that repeat.
+- The fall at slow_cold stopped with "Timestep too small" at 238.3 µs, in the junction
+  xdut.xcore.xqlb[0], close to where READY falls. The repeat with reltol=1e-4 finished, and its
+  row above is that repeat.
+- The first call of the fall bench was refused by signoff before any simulation, because the
+  deck held 1.08 V rather than {vdd}. The deck now ramps to {vdd} and runs with --at vdd=1.08.
+- The trip bench was run a second time at all thirteen corners after its deck gained the
+  measures of READY's first rise. The figures of the last rise did not change.
+- READY was high with VREF outside 1 % at sf_hot on the 10 µs ramp (0.86 µs early) and at
+  fs_cold on the 1 ms ramp to 1.08 V (at 0.923 V, with VREF at 738 mV).
+
+The 1 µs, 10 ms, dip, rest and fall runs were made at the three signed-off corners only. The
+1 ms trip ran at 1.08 V at every corner, and not at the corners' own supplies.

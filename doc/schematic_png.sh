@@ -6,7 +6,7 @@ trap 'rm -rf "$work"' EXIT
 mkdir -p "$HOME/.xschem"
 
 # the SVG page has a fixed width, so the wider core sheet takes a higher density
-for pair in dbg_core:500 dbg_amp:300 dbg_bias:400 dbg_startup:300; do
+for pair in dbg_core:500 dbg_amp:300 dbg_bias:400 dbg_startup:300 dbg_ready:650; do
     cell=${pair%:*}
     density=${pair#*:}
 

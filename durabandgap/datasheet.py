@@ -556,6 +556,43 @@ def plot_startup(run, rows, limits, name, legend):
     return png(figure, run, "bench startup"), folders
 
 
+def plot_ready(run, rows, limits):
+    figure, (ramp, dip) = plt.subplots(1, 2, figsize=(9, 3.5), sharey=True)
+    figure.subplots_adjust(left=0.08, right=0.98, bottom=0.14, top=0.86, wspace=0.12)
+    at = rows["ready_10us"]["at"]
+    folders = []
+
+    # the ramp panel reaches past the latest READY, so a late one is not cut off
+    times = {corner: figure_at(run, "ready_10us", corner) for corner in corner_list(limits)}
+    end = max([100] + [1.25 * time for time in times.values() if time is not None])
+
+    panels = [(ramp, rows["ready_10us"], "startup.raw", (0, end),
+               f"{at['tramp'] * 1e6:g} us ramp to {at['vdd']:g} V"),
+              (dip, rows["ready_valid_dip"], "dip.raw", (100, 180),
+               "dip to 0.5 V from 110 to 131 us")]
+    for axes, row, name, span, title in panels:
+        for colour, corner, folder in each_corner(run, row, limits, folders):
+            time, (vref, vdd, ready) = raw(folder / name, "v(vref)", "v(vdd)", "v(ready)")
+            label = corner if axes is ramp else None
+            if label and times[corner] is not None:
+                label += f", READY at {times[corner]:.1f} us"
+            axes.plot(time * 1e6, vdd, color="0.6", linewidth=0.8)
+            axes.plot(time * 1e6, vref, color=colour, label=label)
+            axes.plot(time * 1e6, ready, color=colour, linestyle="--", linewidth=1)
+        axes.set_xlim(*span)
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel("time (us)")
+        axes.grid(True, color="0.85", linewidth=0.6)
+
+    dip.plot([], [], color="0.3", label="VREF")
+    dip.plot([], [], color="0.3", linestyle="--", linewidth=1, label="READY")
+    dip.plot([], [], color="0.6", linewidth=0.8, label="VDD")
+    ramp.set_ylabel("VREF, READY, VDD (V)")
+    ramp.legend(fontsize=7, loc="lower right")
+    dip.legend(fontsize=7, loc="lower right")
+    return png(figure, run, "benches startup and dip"), folders
+
+
 def mismatch_samples(run, row, limits):
     corners = corners_of(row, limits)
     if len(corners) != 1:
@@ -704,8 +741,46 @@ def caption(run, config_path, bench, where, folders):
             f"sign-off run ``signoff run {config_path}`` {commit}, with {cells}.")
 
 
-def figure_block(image, text):
-    return f".. figure:: {image}\n   :width: 500px\n\n   {text}\n"
+def figure_block(image, text, width=500):
+    return f".. figure:: {image}\n   :width: {width}px\n\n   {text}\n"
+
+
+READY_ROWS = {
+    "ready_10us": "READY high after a 10 us ramp, from the ramp's start",
+    "peak_10us": "Highest VREF, 10 us ramp",
+    "peak_1ms": "Highest VREF, 1 ms ramp",
+    "peak_dip": "Highest VREF, supply dip",
+    "ready_valid_10us": "Times READY is high with VREF outside 1 %, 10 us ramp",
+    "ready_valid_1ms": "Times READY is high with VREF outside 1 %, 1 ms ramp",
+    "ready_valid_dip": "Times READY is high with VREF outside 1 %, supply dip",
+}
+
+READY_TEXT = """\
+READY is low, and VREF is held at or near VSS, until both cores' loops hold and
+the supply is above the trip point of dbg_ready. VREF is then released, and
+READY rises a fixed delay later, once VREF is within 1 % of its final value.
+When the supply dips below the trip point, READY falls and the hold is applied
+again at the same moment. The same sequence follows when the supply returns.
+
+A chip should gate its supply monitors, and every circuit regulated from VREF,
+with READY. READY low means that VREF is not yet valid, not that the supply has
+failed. No supply-good decision should be taken from a comparison against VREF
+while READY is low, because such a comparison reads a held or settling VREF.
+"""
+
+
+def ready_table(run, rows, limits):
+    corners = corner_list(limits)
+    lines = []
+    for name, about in READY_ROWS.items():
+        row = rows[name]
+        cells = [f"{about} (``{name}``)", limit_text(row)]
+        for corner in corners:
+            value = figure_at(run, name, corner)
+            cells.append("not run" if value is None else number(value, row.get("unit")))
+        lines.append(cells)
+    return list_table(["figure", "limit"] + corners, lines, "READY timing",
+                      [40, 16] + [10] * len(corners))
 
 
 def model_section(limits, figures):
@@ -751,6 +826,13 @@ def build(run, limits, pending, config_path=CONFIG):
         captions[image] = caption(
             run, config_path, "startup", f"(startup.raw) at {every}, with a {ramp} ramp to {at['vdd']:g} V",
             folders) + " The legend gives each corner's settling time to within 1 % from the same run."
+    plots["datasheet_ready.png"], folders = plot_ready(run, rows, limits)
+    captions["datasheet_ready.png"] = caption(
+        run, config_path, "startup", f"(startup.raw) at {every}, with a {short['tramp'] * 1e6:g} us "
+        f"ramp to {short['vdd']:g} V, and from bench dip (dip.raw) at the same corners, each at "
+        "its own supply", folders) + \
+        " READY is dashed in its corner's colour and VDD is grey. The legend gives each " \
+        "corner's READY time after the ramp from the same run."
     plots["datasheet_mismatch.png"], folders, corner = plot_mismatch(run, rows, limits)
     captions["datasheet_mismatch.png"] = caption(
         run, config_path, "vref", f"(the {len(folders)} fixed-seed samples of the row vref_sigma, "
@@ -775,6 +857,8 @@ def build(run, limits, pending, config_path=CONFIG):
             ["VDD", "supply", f"{min(supplies):g} to {max(supplies):g} V"],
             ["VSS", "ground", "ground and substrate"],
             ["VREF", "output", "550 mV, for a 2 pF load to VSS"],
+            ["READY", "output", "high once VREF is within 1 % after power-up or a supply dip, "
+             "VDD domain, drives a CMOS input"],
         ]),
         "Operating conditions\n--------------------\n",
         list_table(["condition", "range", "nominal"], [
@@ -816,6 +900,13 @@ def build(run, limits, pending, config_path=CONFIG):
         "2 pF. VDD (dashed) is taken behind the source resistance.\n",
         figure_block("datasheet_startup_short.png", captions["datasheet_startup_short.png"]),
         figure_block("datasheet_startup_long.png", captions["datasheet_startup_long.png"]),
+        "Power-up and READY\n------------------\n",
+        READY_TEXT,
+        ready_table(run, rows, limits),
+        "A count is the number of separate stretches in which READY was high while VREF was "
+        "more than 1 % from its final value. The benches load READY with 50 fF and read it as high "
+        "above half of VDD and above 0.1 V, as a CMOS input would.\n",
+        figure_block("datasheet_ready.png", captions["datasheet_ready.png"], 700),
         "Mismatch\n--------\n",
         figure_block("datasheet_mismatch.png", captions["datasheet_mismatch.png"]),
         "Layout\n------\n",

@@ -208,6 +208,34 @@ def settling(path, node, ramp, low, high, band, tail):
     }
 
 
+def ready_check(path, node, ready, supply, band, tail, origin, floor):
+    """READY against VREF: when it last rises, and how often it is high with VREF out of band."""
+    if not (tail > 0 and band > 0 and floor >= 0):
+        raise MeasureError("need tail > 0, band > 0 and floor >= 0")
+    time, (values, flag, rail) = read(path, node, ready, supply)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time does not rise monotonically")
+    if time[-1] <= origin + tail:
+        raise MeasureError(f"{path}: run ends at {time[-1] * 1e6:g} us, before origin + tail")
+
+    final = window_mean(time, values, time[-1] - tail)
+    figures = {}
+
+    # high: above half the supply and above the floor, as a CMOS input reads it
+    high = (flag > 0.5 * rail) & (flag > floor)
+    outside = np.abs(values - final) > band * abs(final)
+    wrong = high & outside
+    figures["ready_out_count"] = float(np.count_nonzero(wrong[1:] & ~wrong[:-1]) + wrong[0])
+    figures["ready_end"] = float(bool(np.all(high[time >= time[-1] - tail])))
+
+    rises = np.flatnonzero(high[1:] & ~high[:-1]) + 1
+    rises = rises[time[rises] >= origin]
+    if not rises.size or not figures["ready_end"]:
+        raise MeasureError("READY does not rise for good after the origin", figures)
+    figures["ready_us"] = (time[rises[-1]] - origin) * 1e6
+    return figures
+
+
 def loop_gain(voltage_raw, current_raw, node, probe):
     """Loop gain T(f) by Tian's method from the voltage and the current injection runs.
 
@@ -306,6 +334,18 @@ def build_parser():
     command.add_argument("--tail", type=float, required=True, help="window for the final value, s")
     command.set_defaults(run=lambda args: settling(
         args.raw, args.node, args.ramp, args.low, args.high, args.band, args.tail))
+
+    command = commands.add_parser("ready", help="READY against the settling band of a node")
+    command.add_argument("raw")
+    command.add_argument("--node", required=True)
+    command.add_argument("--ready", required=True, help="the READY vector")
+    command.add_argument("--supply", required=True, help="the supply vector READY is read against")
+    command.add_argument("--band", type=float, required=True, help="settling band, relative")
+    command.add_argument("--tail", type=float, required=True, help="window for the final value, s")
+    command.add_argument("--origin", type=float, default=0.0, help="time that ready_us counts from, s")
+    command.add_argument("--floor", type=float, default=0.1, help="lowest READY read as high, V")
+    command.set_defaults(run=lambda args: ready_check(
+        args.raw, args.node, args.ready, args.supply, args.band, args.tail, args.origin, args.floor))
 
     command = commands.add_parser("loop", help="phase margin by Tian's method")
     command.add_argument("vraw", help="run with the probe source at AC 1")

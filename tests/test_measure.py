@@ -64,7 +64,7 @@ def assert_failed(result, stdout=""):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("runs")
-    for deck in ("tc_up", "tc_down", "line", "psrr", "settle"):
+    for deck in ("tc_up", "tc_down", "line", "psrr", "settle", "ready"):
         simulate(f"{deck}.cir", folder, f"{deck}.raw")
     simulate("loop.cir", folder)
     simulate("tc_split.cir", folder)
@@ -263,6 +263,46 @@ def test_settle_peak_truncated_raw_fails(runs, tmp_path):
     path = tmp_path / "truncated.raw"
     path.write_bytes(data[: len(data) * 2 // 3])
     assert_failed(measure("settle", path, "--node", "v(late)", *SETTLE))
+
+
+READY = ["--node", "v(vref)", "--supply", "v(vdd)", "--band", "0.01", "--tail", "50e-6"]
+
+
+def test_ready_after_vref(runs):
+    values = figures(measure("ready", runs / "ready.raw", "--ready", "v(good)", *READY))
+    assert values["ready_out_count"] == 0
+    assert values["ready_end"] == 1
+    assert values["ready_us"] == pytest.approx(130.05, abs=0.1)
+    assert list(values) == ["ready_out_count", "ready_end", "ready_us"]
+
+
+def test_ready_counts_from_the_origin(runs):
+    values = figures(measure("ready", runs / "ready.raw", "--ready", "v(good)", *READY,
+                             "--origin", "121e-6"))
+    assert values["ready_us"] == pytest.approx(9.05, abs=0.1)
+
+
+def test_ready_early_counted(runs):
+    values = figures(measure("ready", runs / "ready.raw", "--ready", "v(early)", *READY))
+    assert values["ready_out_count"] == 1
+
+
+def test_ready_high_through_the_dip_counted(runs):
+    values = figures(measure("ready", runs / "ready.raw", "--ready", "v(stays)", *READY))
+    assert values["ready_out_count"] == 1
+    assert values["ready_us"] == pytest.approx(30.05, abs=0.1)
+
+
+def test_ready_below_the_floor_is_low(runs):
+    values = figures(measure("ready", runs / "ready.raw", "--ready", "v(low)", *READY))
+    assert values["ready_out_count"] == 0
+
+
+def test_ready_never_fails(runs):
+    result = measure("ready", runs / "ready.raw", "--ready", "v(never)", *READY)
+    assert result.returncode != 0
+    assert "ready_us" not in result.stdout and "ready_end = 0" in result.stdout
+    assert "does not rise" in result.stderr
 
 
 def test_settle_run_too_short_fails(runs):

@@ -5,7 +5,8 @@
 
 vsupply vdd 0 {vdd}
 cload vref 0 2p
-xdut vdd 0 vref durabandgap
+cready ready 0 50f
+xdut vdd 0 vref ready durabandgap
 .include $ROOT/bench/nodesets.spice
 
 .control

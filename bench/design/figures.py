@@ -128,30 +128,69 @@ def fit(folder):
     }
 
 
-DEVICE_KINDS = ("nsg13_lv_pmos", "nsg13_lv_nmos", "nr1", "qnpn13g2")
+def noise_sources(path):
+    """Each noise source's integrated output noise in V, and onoise_total, from `print all` of noise2."""
+    sources, total = {}, None
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if not name.startswith("onoise_total") or not value.strip():
+            continue
+        value = float(value.split()[0])
+        if name == "onoise_total":
+            total = value
+        else:
+            # a flicker entry can come twice, once as zero
+            key = name[len("onoise_total_"):]
+            sources[key] = max(value, sources.get(key, 0.0))
+    if total is None or not sources:
+        raise SystemExit(f"{path}: no total or no noise sources")
+
+    # drop the per-device totals, which are wrong for the OSDI devices
+    names = sorted(sources)
+    wholes = {name for name, after in zip(names, names[1:]) if after.startswith(name + "_")}
+    return {name: value for name, value in sources.items() if name not in wholes}, total
+
+
+def noise_device(source):
+    """The instance a source belongs to, without the simulator's prefix letter and model name."""
+    path, dot, _ = source.rpartition(".")
+    if not dot:
+        return source.split("_")[0]
+    return path.split(".", 1)[1] if path[:2] in ("n.", "q.", "r.") else path
+
+
+def noise_block(device):
+    words = device.split(".")
+    return ".".join(words[:2]) if words[0] == "xdut" else device
 
 
 def noise(folder):
-    """Each device's integrated output noise as ngspice lists it, ranked, with the total."""
-    contributions, total = {}, None
-    for line in (folder / "noise_parts.txt").read_text().splitlines():
-        name, _, value = line.partition("=")
-        name, value = name.strip(), value.strip()
-        if name == "onoise_total":
-            total = float(value.split()[0])
-        elif name.startswith("onoise_total_") and name.rsplit(".", 1)[-1] in DEVICE_KINDS:
-            contributions[name[len("onoise_total_"):]] = float(value.split()[0])
-    if total is None or not contributions:
-        raise SystemExit(f"{folder / 'noise_parts.txt'}: no total or no device contributions")
+    """Output noise per device and per block, each the root-sum-square of its own sources."""
+    sources, total = noise_sources(folder / "noise_parts.txt")
+    power = {}
+    for source, value in sources.items():
+        device = noise_device(source)
+        power[device] = power.get(device, 0.0) + value ** 2
+    blocks = {}
+    for device, square in power.items():
+        blocks[noise_block(device)] = blocks.get(noise_block(device), 0.0) + square
+    squares = sum(power.values())
+    flicker = sum(value ** 2 for source, value in sources.items() if "flicker" in source or "1overf" in source
+                  or "1/f" in source)
 
-    # the per-device figures of the OSDI devices do not add up to onoise_total, so only their
-    # ranking and shares are used
-    squares = sum(value ** 2 for value in contributions.values())
-    figures = {"noise_total_uvrms": total * 1e6}
-    ranked = sorted(contributions.items(), key=lambda item: -item[1])[:5]
-    for rank, (name, value) in enumerate(ranked, 1):
-        print(f"rank {rank}: {name}, {100 * value ** 2 / squares:.1f} % of the sum of squares")
-        figures[f"noise_share_{rank}_pct"] = 100 * value ** 2 / squares
+    print(f"sum of squares {squares ** 0.5 * 1e6:.1f} uVrms against onoise_total {total * 1e6:.1f} uVrms")
+    for device, square in sorted(power.items(), key=lambda item: -item[1])[:12]:
+        print(f"device {device}: {square ** 0.5 * 1e6:.1f} uVrms, {100 * square / squares:.1f} %")
+    for block, square in sorted(blocks.items(), key=lambda item: -item[1]):
+        print(f"block {block}: {square ** 0.5 * 1e6:.1f} uVrms, {100 * square / squares:.1f} %")
+
+    figures = {"noise_total_uvrms": total * 1e6,
+               "noise_sum_uvrms": squares ** 0.5 * 1e6,
+               "noise_sum_error_pct": 100 * (squares ** 0.5 / total - 1),
+               "noise_flicker_pct": 100 * flicker / squares}
+    for block, square in blocks.items():
+        figures[f"noise_{block.split('.')[-1].lstrip('x')}_pct"] = 100 * square / squares
     return figures
 
 
@@ -226,6 +265,20 @@ def copies(folder):
     return figures
 
 
+def supply(folder):
+    """Lowest supply above which VREF stays within 1 % of its value at the corner's supply."""
+    import os
+    vdd_run = float(os.environ["SIGNOFF_VDD"])
+    supply, (vref,) = read(folder / "supply_dc.raw", "v(vref)")
+    order = np.argsort(supply)
+    supply, vref = supply[order], vref[order]
+    final = np.interp(vdd_run, supply, vref)
+    outside = np.abs(vref / final - 1) > 0.01
+    last = np.flatnonzero(outside)[-1] if outside.any() else -1
+    return {"vref_run_mv": final * 1e3, "vdd_within_1pct": supply[last + 1],
+            "vref_at_1v_mv": np.interp(1.0, supply, vref) * 1e3}
+
+
 if __name__ == "__main__":
     command, folder = sys.argv[1], Path(sys.argv[2])
-    emit({"cores": cores, "fit": fit, "noise": noise, "headroom": headroom, "copies": copies}[command](folder))
+    emit({"cores": cores, "fit": fit, "noise": noise, "headroom": headroom, "copies": copies, "supply": supply}[command](folder))

@@ -1,0 +1,1 @@
+* dbg_ready

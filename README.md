@@ -27,6 +27,9 @@ II, 2006.
   |   dbg_startup B
   |
   +-- dbg_bias: CASP (follows VDD), CASN and the amplifier biases IBA, IBB, all from I_A
+  |
+  +-- dbg_ready: windows on A1/A2 and B1/B2, supply trip and core-current check from GB,
+                 dip detector -> release timer -> hold switch (VREF to VSS) -> ready timer -> READY
 ```
 
 Core A is a plain Banba core. Core B takes three units of core A's current into
@@ -35,8 +38,12 @@ output sources 2 I_A and sinks 5/4 I_B through R_out, and b/a = 5/8 cancels the
 two cores' bows. The NMOS sink's input is stacked like its output, so both of
 its drains sit at one voltage, and MLO's junctions give VREF the leakage that
 A2's branch has at 125 C, so both copies keep their ratio over temperature and
-the cancellation reaches VREF. The blocks are described in
-[doc/design.rst](doc/design.rst).
+the cancellation reaches VREF. dbg_ready holds VREF at VSS through a
+thick-oxide switch until both loops hold, core B runs at its own current and
+the supply is above its trip, lets VREF go after a release timer, and raises
+READY a second timer later, once VREF is within 1 %. A supply dip takes READY
+low within tens of nanoseconds and the hold on again. The blocks are described
+in [doc/design.rst](doc/design.rst).
 
 ## Ports
 
@@ -45,6 +52,10 @@ the cancellation reaches VREF. The blocks are described in
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | substrate and ground |
 | VREF | output | 550 mV, for a 2 pF load to ground |
+| READY | output | high once VREF is within 1 % after power-up or a supply dip; VDD domain, drives a CMOS input (50 fF in the benches) |
+
+A chip should gate its supply monitors, and anything regulated from VREF, with
+READY, and read READY low as "VREF not valid" rather than as a supply fault.
 
 ## Results
 
@@ -157,7 +168,7 @@ crossing) into `build/model/`. `make datasheet` rebuilds
 
 | view | source | built by |
 |---|---|---|
-| schematic | `xschem/dbg_core.sch`, `dbg_amp.sch`, `dbg_startup.sch`, `dbg_bias.sch` and the top `spice/durabandgap.spice`; pictures in `doc/dbg_*_schematic.png` | `make netlist` writes `build/netlist/*.spice`; `make schematics` draws the pictures |
+| schematic | `xschem/dbg_core.sch`, `dbg_amp.sch`, `dbg_startup.sch`, `dbg_bias.sch`, `dbg_ready.sch` and the top `spice/durabandgap.spice`; pictures in `doc/dbg_*_schematic.png` | `make netlist` writes `build/netlist/*.spice`; `make schematics` draws the pictures |
 | layout | `layout/dbg_core.tcl` (the core; the other blocks are not drawn) | `make layout` writes `build/layout/dbg_core.gds`; picture in `doc/dbg_core_layout.png` |
 | extracted netlist | the drawn core | `make pex` (`signoff extract`), also made by every `signoff run` |
 | model | `durabandgap/model.py` with its block decks in `bench/model/` | `make model`, `make model-records` |

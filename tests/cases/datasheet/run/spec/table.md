@@ -17,3 +17,10 @@
 | Output noise from 10 Hz to 100 kHz, from .noise | at most 400 | 1269.4 | uVrms | fast_hot | 1161.3 | 1269.4 | missed on the schematic (stretch) |
 | Box-method TC at the typical corner, with both cores' bows cancelled at VREF | at most 5 |  | ppm/C |  |  |  | not measured |
 | VREF's bow after its best straight line over -40 to 125 C at the typical corner | at most 0.2 |  | mV |  |  |  | not measured |
+| Highest VREF during and after a 10 us supply ramp to 1.08 V | at most 572 | 555 | mV | slow_cold tramp=1e-05 vdd=1.08 | 549 | 555 | met on the schematic |
+| Highest VREF during and after a 1 ms supply ramp to 1.08 V | at most 572 | 555 | mV | slow_cold tramp=0.001 vdd=1.08 | 549 | 555 | met on the schematic |
+| Highest VREF over a 10 us ramp and a dip to 0.5 V for 20 us with 1 us edges | at most 572 | 555 | mV | slow_cold | 549 | 555 | met on the schematic |
+| READY high for good after a 10 us supply ramp to 1.08 V, from the ramp's start | at most 50 | 43.4 | us | slow_cold tramp=1e-05 vdd=1.08 | 37.7 | 43.4 | met on the schematic |
+| Times READY is high while VREF is more than 1 % from its final value, 10 us ramp | at most 0 | 0 | count | typ tramp=1e-05 vdd=1.08 | 0 | 0 | met on the schematic |
+| Times READY is high while VREF is more than 1 % from its final value, 1 ms ramp | at most 0 | 0 | count | typ tramp=0.001 vdd=1.08 | 0 | 0 | met on the schematic |
+| Times READY is high while VREF is more than 1 % from its final value, dip to 0.5 V | at most 0 | 0 | count | typ | 0 | 0 | met on the schematic |
