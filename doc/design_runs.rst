@@ -876,10 +876,10 @@ is 1.32 V at ff_hot_slow_passives and 1.08 V elsewhere.
    :header-rows: 1
 
    * - Corner
-     - VREF, 10 µs ramp (mV)
-     - Settling, 10 µs ramp (µs)
+     - VREF, 10 us ramp (mV)
+     - Settling, 10 us ramp (us)
      - VREF, 1 ms ramp (mV)
-     - Settling, 1 ms ramp (µs)
+     - Settling, 1 ms ramp (us)
      - Line (mV)
    * - ss_cold_hbtwcs_resbcs
      - 547.21
@@ -943,13 +943,13 @@ is 1.32 V at ff_hot_slow_passives and 1.08 V elsewhere.
      - 0.13
 
 VREF lies within 528 to 572 mV at every crossing after both ramps, so the row
-function_crossing holds. No crossing settles within 50 µs after the 10 µs ramp. After the 1 ms
-ramp, four of the cold corners settle later than 1050 µs. Three cold corners miss the 3 mV line
+function_crossing holds. No crossing settles within 50 us after the 10 us ramp. After the 1 ms
+ramp, four of the cold corners settle later than 1050 us. Three cold corners miss the 3 mV line
 limit, and in each of them the step at 1.08 V is the low one. VREF at 1.08 V sits 7.6 mV
 (ss_cold_hbtwcs_resbcs), 3.4 mV (ss_cold_fast_passives) and 8.4 mV (fs_cold) below its value at
 1.14 V, while the steps from 1.14 to 1.32 V agree within 0.25 mV. At the 125 °C corners, the
 measures kick_a_release and kick_b_release found no fall of node y through 0.3 V, except at
-sf_hot after the 10 µs ramp.
+sf_hot after the 10 us ramp.
 
 Because ``--at tramp`` sets the ramp of every row of the bench, signoff also judged the row of the
 other ramp against each run, and those verdicts mean nothing. The table takes each figure from
@@ -975,10 +975,10 @@ offset give the reference at the same corners.
    * - Corner
      - Temperature (°C)
      - Offset (mV)
-     - VREF, 10 µs ramp (mV)
-     - Settling, 10 µs ramp (µs)
+     - VREF, 10 us ramp (mV)
+     - Settling, 10 us ramp (us)
      - VREF, 1 ms ramp (mV)
-     - Settling, 1 ms ramp (µs)
+     - Settling, 1 ms ramp (us)
    * - typ
      - -40
      - +1.5
@@ -1066,7 +1066,7 @@ offset give the reference at the same corners.
 
 The reference starts and settles in all sixteen skewed runs, so a 1.5 mV offset either way does
 not stop start-up at -40 °C or at 125 °C in these runs. After the 1 ms ramp at -40 °C the skewed
-runs settle at 1055 to 1101 µs. VREF itself moves by about 24 mV for each millivolt at
+runs settle at 1055 to 1101 us. VREF itself moves by about 24 mV for each millivolt at
 amplifier A's input (from 550.27 to 514.59 and 585.78 mV at typ and -40 °C), and all sixteen
 skewed runs miss the 528 to 572 mV window. This sensitivity, not start-up, is what a 1.5 mV
 offset costs.
@@ -1102,15 +1102,15 @@ without the 10 Ω that ``bench/tc.cir`` has had since this deck was written.
      - 1125.1
      - 1129.6
      - 1123.8
-   * - Slope of V_A at 42 °C (µV/K)
+   * - Slope of V_A at 42 °C (uV/K)
      - 195.2
      - 207.0
      - 212.8
-   * - Slope of V_B at 42 °C (µV/K)
+   * - Slope of V_B at 42 °C (uV/K)
      - 218.2
      - 231.2
      - 233.8
-   * - Slope of VREF at 42 °C (µV/K)
+   * - Slope of VREF at 42 °C (uV/K)
      - -22.2
      - -4.3
      - -24.0
@@ -1144,7 +1144,7 @@ without the 10 Ω that ``bench/tc.cir`` has had since this deck was written.
      - 2.275
 
 Neither core's V = R1 I is flat at 42 °C. Both rise by 177 to 208 ppm/K of their value
-(195 µV/K on 1.10 V for core A at typ), so the branch currents, not R1 I, are close to flat.
+(195 uV/K on 1.10 V for core A at typ), so the branch currents, not R1 I, are close to flat.
 Against its own level, VREF bows about three times as much as one core does at typ and
 fast_hot (4664 against 1581 ppm at typ), and four times at slow_cold. At typ VREF rises to a
 peak near 12 °C, falls to a trough near 105 °C and rises again to 125 °C, so its bow after the
@@ -1349,7 +1349,7 @@ One core's Delta-Vbe under mismatch
 -----------------------------------
 
 ``bench/design/dvbe.cir`` places the 24 and 192 separate npn13G2 instances of one core,
-diode-connected with grounded emitters, and feeds each bank 1 µA from an ideal source. This
+diode-connected with grounded emitters, and feeds each bank 1 uA from an ideal source. This
 characterises the junctions alone and is no part of the product.
 
 .. code-block:: sh
@@ -1388,7 +1388,7 @@ designed bench ``bench/stab.cir`` ran beside it at the same corners.
    :header-rows: 1
 
    * - Corner
-     - IBA (µA)
+     - IBA (uA)
      - pm_a_deg, designed bias
      - pm_a_deg, fixed bias
      - Unity gain, designed (kHz)
@@ -1426,7 +1426,7 @@ The fixed-bias run at typ did not finish. Its first op was still in dynamic gmin
 At fast_hot each op of both decks took about three minutes of gmin stepping, and the stab run
 there took 12 minutes. Earlier runs of both decks, before the 10 Ω was added to
 ``bench/stab.cir``, took under a minute for all three corners. An earlier run of this deck at typ, made before the 10 Ω was added to both decks, gave
-48.87° with 0.763 µA against 52.36° for the designed bench of that time. The folders of that
+48.87° with 0.763 uA against 52.36° for the designed bench of that time. The folders of that
 earlier pair were overwritten, so no log of it remains.
 
 A first version of the deck set the source with alter. Reset rebuilds the circuit from the
@@ -1451,8 +1451,8 @@ Core B held off
 ---------------
 
 ``bench/design/startup_hold_b.cir`` ramps the supply to the corner's supply in
-10 µs with a PMOS (W 2 µm, L 0.5 µm) holding GB towards VDD, and lets go of GB
-at 150 µs, when core A has long been running. Command:
+10 us with a PMOS (W 2 µm, L 0.5 µm) holding GB towards VDD, and lets go of GB
+at 150 us, when core A has long been running. Command:
 ``signoff sim bench/design/design.toml hold_b --corner CORNER --schematic``.
 
 .. list-table::
@@ -1461,8 +1461,8 @@ at 150 µs, when core A has long been running. Command:
    * - corner
      - VREF held (mV)
      - GB held (V)
-     - core B up (µs)
-     - last entry into 1 % (µs)
+     - core B up (us)
+     - last entry into 1 % (us)
      - final VREF (mV)
    * - typ
      - 1145.3
@@ -1484,9 +1484,9 @@ at 150 µs, when core A has long been running. Command:
      - 549.9
 
 With core B off, VREF rises towards VDD as the architecture foresees. Core B
-comes up within 1 µs of the release (GB falls 0.3 V below VDD), driven by
+comes up within 1 us of the release (GB falls 0.3 V below VDD), driven by
 amplifier B, which is biased from core A, and VREF is back within 1 % of
-550 mV 27 to 36 µs after the release. The last column is the last crossing of
+550 mV 27 to 36 us after the release. The last column is the last crossing of
 544.5 mV.
 
 Power-up and READY
@@ -1517,33 +1517,33 @@ copy with those two decks as the benches startup_reltol4 and fall_reltol4.
    signoff sim build/design/runs/design_runs_retry.toml startup_reltol4 --corner ss_cold_hbtbcs_reswcs --at tramp=1e-5 --out build/design/runs/retry_10us
    signoff sim build/design/runs/design_runs_retry.toml fall_reltol4 --corner slow_cold --at vdd=1.08 --out build/design/runs/retry_fall
 
-Settling is the last entry of VREF into 1 % of its final value, the mean of the last 50 µs,
+Settling is the last entry of VREF into 1 % of its final value, the mean of the last 50 us,
 counted from the run's start. The count is the number of times READY is high while VREF is more
 than 1 % from that final value. READY reads high above half the supply and above 0.1 V.
 
-.. list-table:: Ramps of 1 µs and 10 ms to the corner's supply (design_runs.toml, bench startup_ready, typ, slow_cold, fast_hot, build/design/runs/ramp_1us and ramp_10ms)
+.. list-table:: Ramps of 1 us and 10 ms to the corner's supply (design_runs.toml, bench startup_ready, typ, slow_cold, fast_hot, build/design/runs/ramp_1us and ramp_10ms)
    :header-rows: 1
 
    * - Corner
      - Ramp
      - VREF peak (mV)
-     - Settling (µs)
-     - READY (µs)
+     - Settling (us)
+     - READY (us)
      - Count
    * - typ
-     - 1 µs
+     - 1 us
      - 551.70
      - 28.42
      - 30.81
      - 0
    * - slow_cold
-     - 1 µs
+     - 1 us
      - 554.95
      - 35.37
      - 38.36
      - 0
    * - fast_hot
-     - 1 µs
+     - 1 us
      - 548.70
      - 28.40
      - 30.80
@@ -1567,16 +1567,16 @@ than 1 % from that final value. READY reads high above half the supply and above
      - 7358.0
      - 0
 
-READY rises 1.2 to 3.0 µs after VREF settles in all six runs. On the 10 ms ramps both happen
+READY rises 1.2 to 3.0 us after VREF settles in all six runs. On the 10 ms ramps both happen
 before the ramp ends.
 
-.. list-table:: Dip to 0.8 V from 110 to 131 µs (design_runs.toml, bench dip_ready, --at vdip=0.8, typ, slow_cold, fast_hot, build/design/runs/dip_08)
+.. list-table:: Dip to 0.8 V from 110 to 131 us (design_runs.toml, bench dip_ready, --at vdip=0.8, typ, slow_cold, fast_hot, build/design/runs/dip_08)
    :header-rows: 1
 
    * - Corner
      - VREF peak (mV)
-     - Settling (µs)
-     - READY after the supply returns (µs)
+     - Settling (us)
+     - READY after the supply returns (us)
      - Count
    * - typ
      - 551.70
@@ -1595,24 +1595,24 @@ before the ramp ends.
      - 0
 
 The parameter reached the deck, and the supply node sat at 0.799 to 0.800 V in the dip at the
-three corners. VREF left the 1 % band during the dip and was back in it 10.2 to 15.5 µs after
+three corners. VREF left the 1 % band during the dip and was back in it 10.2 to 15.5 us after
 the supply returned. Its peak over the run lies at most 1.3 mV above its final value.
 
-The rest deck ramps the supply to 0.7 V in 10 µs, holds it to 510 µs and ramps it to the
-corner's supply by 520 µs. Its measures read VREF and READY from 10 to 510 µs, and VREF's
-peak-to-peak from 310 to 510 µs.
+The rest deck ramps the supply to 0.7 V in 10 us, holds it to 510 us and ramps it to the
+corner's supply by 520 us. Its measures read VREF and READY from 10 to 510 us, and VREF's
+peak-to-peak from 310 to 510 us.
 
-.. list-table:: Rest at 0.7 V for 500 µs (design_runs.toml, bench rest, typ, slow_cold, fast_hot, build/design/runs/rest)
+.. list-table:: Rest at 0.7 V for 500 us (design_runs.toml, bench rest, typ, slow_cold, fast_hot, build/design/runs/rest)
    :header-rows: 1
 
    * - Corner
      - VREF peak in the rest (mV)
      - VREF at the rest's end (mV)
-     - VREF peak-to-peak, 310 to 510 µs (mV)
+     - VREF peak-to-peak, 310 to 510 us (mV)
      - READY's highest in the rest (mV)
      - VREF peak, whole run (mV)
-     - Settling (µs)
-     - READY after the final ramp (µs)
+     - Settling (us)
+     - READY after the final ramp (us)
      - Count
    * - typ
      - 104.37
@@ -1643,12 +1643,12 @@ peak-to-peak from 310 to 510 µs.
      - 0
 
 READY stayed low and VREF stayed below 572 mV through the rest at all three corners. VREF sat
-still in the last 200 µs of the rest, so it did not oscillate. VREF's peak over the run lies at
-most 1.1 mV above its final value, and READY rose 2.3 to 3.6 µs after VREF settled.
+still in the last 200 us of the rest, so it did not oscillate. VREF's peak over the run lies at
+most 1.1 mV above its final value, and READY rose 2.3 to 3.6 us after VREF settled.
 
-The fall deck ramps the supply to 1.08 V in 10 µs and lets it fall to 0 V from 200 to
-1200 µs. The reference is VREF's mean from 150 to 200 µs. READY's fall is its last in the run,
-and VREF's exit from 1 % of the reference is its first after 200 µs. A flag marks any sample of
+The fall deck ramps the supply to 1.08 V in 10 us and lets it fall to 0 V from 200 to
+1200 us. The reference is VREF's mean from 150 to 200 us. READY's fall is its last in the run,
+and VREF's exit from 1 % of the reference is its first after 200 us. A flag marks any sample of
 the whole run with READY high and VREF out of the band.
 
 .. list-table:: Slow fall from 1.08 V to 0 V in 1 ms (design_runs.toml, bench fall, --at vdd=1.08, typ, slow_cold, fast_hot, build/design/runs/fall, slow_cold from design_runs_retry.toml in build/design/runs/retry_fall)
@@ -1657,10 +1657,10 @@ the whole run with READY high and VREF out of the band.
    * - Corner
      - VREF before the fall (mV)
      - VREF peak (mV)
-     - READY falls (µs)
+     - READY falls (us)
      - Supply at READY's fall (V)
      - VREF at READY's fall (mV)
-     - VREF leaves 1 % (µs)
+     - VREF leaves 1 % (us)
      - READY high with VREF out of 1 %
    * - typ
      - 550.87
@@ -1688,16 +1688,16 @@ the whole run with READY high and VREF out of the band.
      - no
 
 READY falls before VREF leaves the band at all three corners, and VREF leaves it 0.07 to
-0.11 µs later. The supply at READY's fall lies 55 mV (typ), 4 mV (slow_cold) and 113 mV
+0.11 us later. The supply at READY's fall lies 55 mV (typ), 4 mV (slow_cold) and 113 mV
 (fast_hot) above the supply at which VREF leaves 1 % in the supply_dc run from 1.32 V.
 
-.. list-table:: 10 µs ramp to the corner's supply at the ten crossings (design_runs.toml, bench startup_ready, --at tramp=1e-5, build/design/runs/ramp_10us_crossings, ss_cold_hbtbcs_reswcs from design_runs_retry.toml in build/design/runs/retry_10us)
+.. list-table:: 10 us ramp to the corner's supply at the ten crossings (design_runs.toml, bench startup_ready, --at tramp=1e-5, build/design/runs/ramp_10us_crossings, ss_cold_hbtbcs_reswcs from design_runs_retry.toml in build/design/runs/retry_10us)
    :header-rows: 1
 
    * - Corner
      - VREF peak (mV)
-     - Settling (µs)
-     - READY (µs)
+     - Settling (us)
+     - READY (us)
      - Count
    * - ss_cold_hbtwcs_resbcs
      - 556.92
@@ -1750,8 +1750,8 @@ READY falls before VREF leaves the band at all three corners, and VREF leaves it
      - 47.69
      - 0
 
-VREF stays within 9 mV of 550 mV at every crossing, and READY is high within 48 µs. At sf_hot
-READY rose at 38.50 µs, 0.86 µs before VREF entered the 1 % band, so the count there is 1.
+VREF stays within 9 mV of 550 mV at every crossing, and READY is high within 48 us. At sf_hot
+READY rose at 38.50 us, 0.86 us before VREF entered the 1 % band, so the count there is 1.
 
 ``bench/design/trip.cir`` is ``bench/startup.cir`` with measures of the supply node and VREF
 where READY rises, first and last. The within-1 % supply is the lowest supply at which VREF stays within
@@ -1762,7 +1762,7 @@ where READY rises, first and last. The within-1 % supply is the lowest supply at
 
    * - Corner
      - Within 1 % (V)
-     - READY rises (µs)
+     - READY rises (us)
      - Supply at READY's rise (V)
      - Above the within-1 % supply (mV)
      - Below 1.08 V (mV)
@@ -1883,30 +1883,30 @@ where READY rises, first and last. The within-1 % supply is the lowest supply at
 
 At ten of the thirteen corners READY rises once, between the within-1 % supply and 1.08 V,
 with 35.5 mV or more above the former and 10.5 mV or more below the latter. At
-ss_cold_hbtwcs_resbcs and ss_cold_fast_passives READY rises 14.6 and 7.4 µs after the ramp has
+ss_cold_hbtwcs_resbcs and ss_cold_fast_passives READY rises 14.6 and 7.4 us after the ramp has
 ended, at the full supply, so these runs do not show a trip below 1.08 V. fast_hot and
 ff_hot_low_supply are the same models at 1.08 V and give the same figures.
 
-At fs_cold READY rose first at 855.20 µs, with the supply at 0.923 V, 105 mV below its
-within-1 % supply, and VREF at 738 mV. The run's raw file shows READY high until 859.0 µs and
-VREF back near 27 mV after it. READY rose for good at 977.57 µs at 1.055 V. This run misses
+At fs_cold READY rose first at 855.20 us, with the supply at 0.923 V, 105 mV below its
+within-1 % supply, and VREF at 738 mV. The run's raw file shows READY high until 859.0 us and
+VREF back near 27 mV after it. READY rose for good at 977.57 us at 1.055 V. This run misses
 both the 572 mV peak and the zero count.
 
 Failures and stops
 ~~~~~~~~~~~~~~~~~~
 
-- The 10 µs ramp at ss_cold_hbtbcs_reswcs stopped with "Timestep too small" at 45.09 µs, in
+- The 10 us ramp at ss_cold_hbtbcs_reswcs stopped with "Timestep too small" at 45.09 us, in
   the junction xdut.xcore.xqla[35]. The repeat with reltol=1e-4 finished, and its row above is
   that repeat.
-- The fall at slow_cold stopped with "Timestep too small" at 238.3 µs, in the junction
+- The fall at slow_cold stopped with "Timestep too small" at 238.3 us, in the junction
   xdut.xcore.xqlb[0], close to where READY falls. The repeat with reltol=1e-4 finished, and its
   row above is that repeat.
 - The first call of the fall bench was refused by signoff before any simulation, because the
   deck held 1.08 V rather than {vdd}. The deck now ramps to {vdd} and runs with --at vdd=1.08.
 - The trip bench was run a second time at all thirteen corners after its deck gained the
   measures of READY's first rise. The figures of the last rise did not change.
-- READY was high with VREF outside 1 % at sf_hot on the 10 µs ramp (0.86 µs early) and at
+- READY was high with VREF outside 1 % at sf_hot on the 10 us ramp (0.86 us early) and at
   fs_cold on the 1 ms ramp to 1.08 V (at 0.923 V, with VREF at 738 mV).
 
-The 1 µs, 10 ms, dip, rest and fall runs were made at the three signed-off corners only. The
+The 1 us, 10 ms, dip, rest and fall runs were made at the three signed-off corners only. The
 1 ms trip ran at 1.08 V at every corner, and not at the corners' own supplies.

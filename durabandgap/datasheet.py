@@ -756,16 +756,24 @@ READY_ROWS = {
 }
 
 READY_TEXT = """\
-READY is low, and VREF is held at or near VSS, until both cores' loops hold and
-the supply is above the trip point of dbg_ready. VREF is then released, and
-READY rises a fixed delay later, once VREF is within 1 % of its final value.
-When the supply dips below the trip point, READY falls and the hold is applied
-again at the same moment. The same sequence follows when the supply returns.
+READY is low, and VREF is held at VSS through a thick-oxide switch, until both
+cores' loops hold, core B runs at its own current and the supply is above the
+trip of dbg_ready (1.04 V at typ, 1.07 V at slow_cold and 0.99 V at fast_hot on
+a 1 ms ramp, trip design run). A release timer of about 6 us then lets VREF go, and READY rises
+about 7 us later, once VREF is within 1 % of its final value. A supply fall
+of more than about 30 mV faster than about 50 mV/us takes READY low within
+tens of nanoseconds, and a supply that sinks slowly takes it low at the trip.
+Both put the hold on again.
+Below about 0.7 V of supply the switch's gate no longer holds VREF at VSS, and
+VREF may rise to a few hundred millivolts, still below 572 mV. The same
+sequence follows when the supply returns.
 
 A chip should gate its supply monitors, and every circuit regulated from VREF,
 with READY. READY low means that VREF is not yet valid, not that the supply has
 failed. No supply-good decision should be taken from a comparison against VREF
 while READY is low, because such a comparison reads a held or settling VREF.
+A fast supply drop of a few tens of millivolts also takes READY low, for at
+least the two timers (about 13 us).
 """
 
 
