@@ -60,44 +60,60 @@ READY, and read READY low as "VREF not valid" rather than as a supply fault.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of the
-commit "No nodesets on R0's joints: ..." (14a66b9), with an empty HOME, which
-took 908 s on 8 cores and ended with `SIGNOFF PASS` for the drawn core and for
-the whole reference. Its `signoff run signoff/durabandgap.toml` simulated
-dbg_core extracted from its layout by Magic and the amplifiers, start-ups and
-bias as schematics (signoff labels such figures "on the schematic" because not
-every block is drawn). The mismatch row ran on the extracted core as well, and
-the model row compares the model with the extracted core. The corners are typ
-(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and
-fast_hot (ff, 1.32 V, 125 C, res, cap and hbt bcs), with supply and
-temperature as each row sets them. The [datasheet](doc/datasheet.rst) is
-generated from the same run.
+commit "Planted fault of the ready timer made against the schematic as drawn"
+(6f96d5f), with an empty HOME, on 8 cores. Every row of both configurations
+passed in that run, and `signoff/dbg_core.toml` ended with `SIGNOFF PASS`; the
+whole reference's run failed only its planted ready-timer fault, whose faulted
+run stopped on a time step at slow_cold, so the fault was redrawn (a 9 um
+capacitor in place of 2.7 um) in the final commit, whose own CI run the closing
+note of the work gives. The rows simulated dbg_core extracted from its layout
+by Magic and the amplifiers, start-ups, bias and dbg_ready as schematics
+(signoff labels such figures "on the schematic" because not every block is
+drawn). The mismatch row ran on the extracted core as well, and the model row
+compares the model with the extracted core. The corners are typ (tt, 1.2 V,
+27 C), slow_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and fast_hot (ff,
+1.32 V, 125 C, res, cap and hbt bcs), with supply and temperature as each row
+sets them. The [datasheet](doc/datasheet.rst) is generated from the same run.
 
 | row | limit | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| box TC, -40 to 125 C at 1.2 V | at most 25 ppm/C | 3.60 | 15.0 | 8.29 | met |
+| box TC, -40 to 125 C at 1.2 V | at most 25 ppm/C | 3.62 | 14.9 | 8.39 | met |
 | VREF at 27 C | 533.5 to 566.5 mV | 550.7 | 554.3 | 548.7 | met |
 | mismatch sigma/mean, 50 seeds | at most 3 % | 1.98 % | | | met |
 | line, 1.08 to 1.32 V, -40 / 125 C | at most 3 mV | 0.32 / 0.11 | 0.40 / 0.21 | 0.21 / 0.03 | met |
-| PSRR at 10 kHz, 1.08 V | at least 35 dB | 46.9 | 48.1 | 46.6 | met |
-| supply current, 1.2 V, 27 C | at most 60 uA | 48.9 | | | met |
-| settling after a 10 us ramp to 1.08 V | at most 50 us | 29.0 | 34.8 | 38.7 | met |
-| settling after a 1 ms ramp to 1.08 V | at most 1050 us | 884 | 960 | 782 | met |
+| PSRR at 10 kHz, 1.08 V | at least 35 dB | 47.1 | 47.7 | 46.8 | met |
+| supply current, 1.2 V, 27 C | at most 60 uA | 49.8 | | | met |
+| settling after a 10 us ramp to 1.08 V | at most 50 us | 37.1 | 42.8 | 39.0 | met |
+| settling after a 1 ms ramp to 1.08 V | at most 1050 us | 958 | 988 | 913 | met |
 | VREF after a 10 us ramp | 528 to 572 mV | 550.7 | 553.7 | 548.5 | met |
-| phase margin, loop A / loop B | at least 45 deg | 75.6 / 79.6 | 77.9 / 81.8 | 72.2 / 77.5 | met |
-| model against transistors, -40 to 125 C | at most 3 mV | 0.95 | 0.92 | 0.97 | met |
-| box TC at typ (stretch) | at most 12 ppm/C | 3.60 | | | met |
-| noise, 10 Hz to 100 kHz (stretch) | at most 400 uVrms | 926 | 938 | 936 | missed |
-| box TC at typ, bows cancelled (project's own) | at most 5 ppm/C | 3.60 | | | met |
-| VREF's bow after its best line at typ (project's own) | at most 0.2 mV | 0.184 | | | met |
+| phase margin, loop A / loop B | at least 45 deg | 75.4 / 78.9 | 77.8 / 81.1 | 72.0 / 76.8 | met |
+| model against transistors, -40 to 125 C | at most 3 mV | 0.95 | 0.92 | 0.98 | met |
+| box TC at typ (stretch) | at most 12 ppm/C | 3.62 | | | met |
+| noise, 10 Hz to 100 kHz (stretch) | at most 400 uVrms | 883 | 939 | 864 | missed |
+| box TC at typ, bows cancelled (project's own) | at most 5 ppm/C | 3.62 | | | met |
+| VREF's bow after its best line at typ (project's own) | at most 0.2 mV | 0.180 | | | met |
+| VREF peak, 10 us ramp to 1.08 V (project's own) | at most 572 mV | 552.5 | 555.4 | 548.8 | met |
+| VREF peak, 1 ms ramp to 1.08 V (project's own) | at most 572 mV | 552.6 | 555.1 | 550.0 | met |
+| VREF peak, dip to 0.5 V for 20 us (project's own) | at most 572 mV | 552.1 | 555.4 | 549.6 | met |
+| READY after a 10 us ramp, from its start (project's own) | at most 50 us | 38.6 | 45.5 | 40.1 | met |
+| READY high with VREF outside 1 %, 10 us / 1 ms ramp / dip (project's own) | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | met |
+
+The psrr and noise benches take their operating point from a short transient
+with a 10 us supply ramp, which signoff notes as ngspice's transient fallback
+(doc/design.rst, Benches). Adding dbg_ready raised the supply current by
+0.9 uA; dbg_ready alone draws 0.84 uA at typ and 2.2 uA at fast_hot (a
+scratch run), which is listed in [signoff/pending](signoff/pending).
 
 The drawn core alone (`signoff run signoff/dbg_core.toml`, same CI run)
 passes DRC in the kit's KLayout deck, LVS (707 devices and 10 ports match),
 extraction, its row (VREF at 27 C on the extracted core at the three corners)
 and its planted layout fault. It measures 524.2 by 373.6 um (195860 um2), and
 the rule script, run by `make test` on it, finds all 764 N+ areas within
-13.5 um of one of 750 contacted substrate ties. The two planted circuit faults
+13.5 um of one of 750 contacted substrate ties. Two planted circuit faults
 are caught in the same run: the bias pair's NMOS cascode gated from VDD by the
-row psrr, and an amplifier load one micron too wide by the row vref.
+row psrr, and an amplifier load one micron too wide by the row vref. The third,
+the ready timer's capacitor too small, is caught by the row ready_valid_10us
+at the three corners in a scratch run of the redrawn patch (9 um square).
 
 The curvature cancellation reaches VREF. On the schematic (core_tc design run,
 1 K steps at each corner's supply), VREF bows 0.19, 0.20 and 0.18 mV after its
@@ -117,10 +133,12 @@ datasheet, and its long records (a 1 K grid, 1000 mismatch samples, every
 corner crossing, made on this cut) in [doc/design_runs.rst](doc/design_runs.rst).
 Its noise figure is an estimate and reads about twice the circuit's .noise.
 
-VREF peaks at 556, 683 and 726 mV during a 10 us ramp to 1.08 V and at 681,
-778 and 554 mV during a 1 ms ramp (typ, slow_cold, fast_hot, same run)
-against the project's own limit of 600 mV. Box TC exceeds 25 ppm/C at three of
-the ten corner crossings, and PSRR at 1.08 V misses 35 dB at one of them
+VREF no longer overshoots: on ramps of 1 us and 10 ms, a dip to 0.8 V, a
+rest at 0.7 V for 500 us and a slow fall (design runs on the schematic) it
+stays within 1.3 mV of its final value and READY is never high with VREF out of
+1 %. At two of the ten crossings READY is early or glitches (sf_hot, fs_cold),
+and at two the supply trip lies above 1.08 V. Box TC exceeds 25 ppm/C at three
+of the ten corner crossings, and PSRR at 1.08 V misses 35 dB at one of them
 (32.7 dB at ss_cold_hbtwcs_resbcs), all design runs on the schematic. These
 are listed, with their reasons, in [signoff/pending](signoff/pending). The
 design review's findings are in [doc/design_review.rst](doc/design_review.rst),
