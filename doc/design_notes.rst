@@ -668,7 +668,10 @@ ngspice's .noise does not run with KLU, and the psrr bench with KLU found the
 held state (VREF at 3 mV) at slow_cold. The psrr and noise benches now take
 their operating point from a short transient with a 10 us supply ramp
 (``optran 1 0 0 50n 150u 10u``), which is how the circuit reaches it. The tc,
-stab and model benches still converge from their nodesets.
+stab and model benches still converge from their nodesets. A DC temperature
+sweep can still land in the held state: the tc design run at
+ss_cold_hbtwcs_resbcs read VREF at 23 to 25 mV from -10 C down (listed in
+signoff/pending).
 
 READY late on a dip
 ~~~~~~~~~~~~~~~~~~~

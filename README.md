@@ -137,8 +137,9 @@ VREF no longer overshoots: on ramps of 1 us and 10 ms, a dip to 0.8 V, a
 rest at 0.7 V for 500 us and a slow fall (design runs on the schematic) it
 stays within 1.3 mV of its final value and READY is never high with VREF out of
 1 %. At two of the ten crossings READY is early or glitches (sf_hot, fs_cold),
-and at two the supply trip lies above 1.08 V. Box TC exceeds 25 ppm/C at three
-of the ten corner crossings, and PSRR at 1.08 V misses 35 dB at one of them
+and at two the supply trip lies above 1.08 V. Box TC exceeds 25 ppm/C at two of the ten corner
+crossings, and at a third the DC temperature sweep finds the held state below
+-10 C, and PSRR at 1.08 V misses 35 dB at one of them
 (32.7 dB at ss_cold_hbtwcs_resbcs), all design runs on the schematic. These
 are listed, with their reasons, in [signoff/pending](signoff/pending). The
 design review's findings are in [doc/design_review.rst](doc/design_review.rst),
