@@ -108,8 +108,9 @@ N 1840 -260 1840 -290 {lab=VDD}
 N 1840 -290 1840 -360 {lab=VDD}
 N 1760 -260 1800 -260 {lab=GB}
 N 1840 -230 1840 -190 {lab=p}
-N 1840 -190 1840 -150 {lab=p}
-N 1840 -90 1840 0 {lab=pl}
+N 1840 -190 1840 -180 {lab=p}
+N 1840 -120 1840 -90 {lab=#net1}
+N 1840 -30 1840 0 {lab=pl}
 N 1840 0 1840 90 {lab=pl}
 N 1840 150 1840 360 {lab=VSS}
 N 2040 -260 2040 -290 {lab=VDD}
@@ -670,15 +671,16 @@ C {lab_wire.sym} 1430 -180 3 0 {name=l21 lab=db2}
 C {lab_wire.sym} 1250 60 0 0 {name=l22 lab=tb}
 C {lab_wire.sym} 970 20 3 0 {name=l23 lab=kb1}
 C {lab_wire.sym} 1610 20 3 1 {name=l24 lab=kb2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -260 0 0 {name=MQP model=sg13_lv_pmos spiceprefix=X w=2u l=7u ng=1 m=1}
-C {sg13g2_pr/rppd.sym} 1840 -120 0 0 {name=RQ1 model=rppd spiceprefix=X w=0.5u l=3165u m=1 b=0 body=VSS value=""}
-C {sg13g2_pr/rppd.sym} 1840 120 0 0 {name=RQ2 model=rppd spiceprefix=X w=0.5u l=4335u m=1 b=0 body=VSS value=""}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -260 0 0 {name=MD model=sg13_lv_pmos spiceprefix=X w=0.5u l=50u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -260 0 0 {name=MQP model=sg13_lv_pmos spiceprefix=X w=4.2u l=14u ng=1 m=1}
+C {sg13g2_pr/rppd.sym} 1840 -150 0 0 {name=RQ1A model=rppd spiceprefix=X w=0.5u l=455u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 1840 -60 0 0 {name=RQ1B model=rppd spiceprefix=X w=0.5u l=455u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 1840 120 0 0 {name=RQ2 model=rppd spiceprefix=X w=0.5u l=6590u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -260 0 0 {name=MD model=sg13_lv_pmos spiceprefix=X w=1.6u l=20u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 260 0 1 {name=MDN model=sg13_lv_nmos spiceprefix=X w=1u l=14u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -260 0 0 {name=MQ2 model=sg13_lv_pmos spiceprefix=X w=1u l=14u ng=1 m=1}
 C {lab_pin.sym} 2180 -260 0 0 {name=l25 lab=GB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 260 0 0 {name=MQN model=sg13_lv_nmos spiceprefix=X w=1u l=14u ng=1 m=1}
-C {lab_wire.sym} 1840 -190 3 0 {name=l26 lab=p}
+C {lab_wire.sym} 1840 -215 3 0 {name=l26 lab=p}
 C {lab_wire.sym} 1900 0 0 0 {name=l27 lab=pl}
 C {lab_wire.sym} 2040 20 3 1 {name=l28 lab=su}
 C {lab_wire.sym} 2240 60 3 1 {name=l29 lab=nq}
@@ -872,10 +874,18 @@ T {kb1 and kb2 both high
 only while B1 and B2
 are within a few mV} 990 80 0 0 0.2 0.2 {}
 T {copy of core b's
-current into rppd} 1860 -205 0 0 0.2 0.2 {}
-T {trip near 1.05 V cold,
-1.0 V hot: pl plus
-a pmos threshold} 2060 -200 0 0 0.2 0.2 {}
+current into rppd;
+4.2/14 um for matching;
+pl at 0.88 of p;
+rq1 in two halves, so
+the dc operating point
+converges (design notes)} 1660 -205 0 0 0.2 0.2 {}
+T {trip 10 to 90 mV above
+the supply vref needs:
+pl plus a pmos threshold
+in weak inversion;
+1.6/20 um keeps its gate
+small on pl} 2060 -200 0 0 0.2 0.2 {}
 T {su high once vdd
 clears the trip} 2060 -110 0 0 0.2 0.2 {}
 T {second copy

@@ -279,6 +279,40 @@ def supply(folder):
             "vref_at_1v_mv": np.interp(1.0, supply, vref) * 1e3}
 
 
+def supply_free(folder):
+    """Lowest supply on a slow fall above which VREF, without dbg_ready, stays within 1 % of
+    its value at the corner's supply."""
+    import os
+    vdd_run = float(os.environ["SIGNOFF_VDD"])
+    time, (supply, vref) = read(folder / "supply_free.raw", "v(vdd)", "v(vref)")
+    fall = time > 250e-6
+    supply, vref = supply[fall], vref[fall]
+    order = np.argsort(supply)
+    final = np.interp(vdd_run, supply[order], vref[order])
+    outside = np.flatnonzero(np.abs(vref / final - 1) > 0.01)
+    if not outside.size:
+        raise SystemExit("supply_free: VREF stays within 1 % down to 0.8 V")
+    return {"vref_free_mv": final * 1e3, "vdd_within_1pct": supply[outside[0]]}
+
+
+def trip_fall(folder):
+    """Supply on a slow fall at which dbg_ready's supply trip fires: its inverter's output sub
+    leaves VSS (0.1 V). Also the supply at which the comparator node su falls to half the
+    supply, and VREF there."""
+    time, (supply, vref, su, sub) = read(folder / "trip_fall.raw", "v(vdd)", "v(vref)",
+                                         "v(xdut.xready.su)", "v(xdut.xready.sub)")
+    fired = np.flatnonzero(sub > 0.1)
+    half = np.flatnonzero(su < supply / 2)
+    if not fired.size or not half.size:
+        raise SystemExit("trip_fall: the supply trip does not fire on the fall to 0.8 V")
+    if supply[0] - supply[fired[0]] < 0.05:
+        raise SystemExit(f"trip_fall: the trip fires at {supply[fired[0]]:.4f} V, "
+                         "within 50 mV of the start of the fall")
+    return {"vdd_trip": supply[fired[0]], "vdd_su_half": supply[half[0]],
+            "vref_at_trip_mv": vref[fired[0]] * 1e3,
+            "trip_below_1v08_mv": (1.08 - supply[fired[0]]) * 1e3}
+
+
 if __name__ == "__main__":
     command, folder = sys.argv[1], Path(sys.argv[2])
-    emit({"cores": cores, "fit": fit, "noise": noise, "headroom": headroom, "copies": copies, "supply": supply}[command](folder))
+    emit({"cores": cores, "fit": fit, "noise": noise, "headroom": headroom, "copies": copies, "supply": supply, "supply_free": supply_free, "trip_fall": trip_fall}[command](folder))

@@ -1,0 +1,27 @@
+* trip_fall: dbg_ready's supply trip on a slow supply fall from the running state at 1.32 V
+
+.include spice/durabandgap.spice
+.option method=gear reltol=1e-3 klu
+
+* down from the corner's supply or 1.32 V to 0.8 V at 0.25 mV/us, from an ideal source
+.param vtop = {max(vdd, 1.32)} tend = {(vtop - 0.8) * 4m}
+vsupply vdd 0 pwl(0 {vtop} {tend} 0.8)
+cload vref 0 2p
+cready ready 0 50f
+xdut vdd 0 vref ready durabandgap
+.include $ROOT/bench/nodesets.spice
+.tran 0.5u {tend}
+
+.control
+alterparam ns_t = $temp
+reset
+* where the nodesets fail, the operating point from a 10 us supply ramp
+optran 1 0 0 50n 150u 10u
+save v(vdd) v(vref) v(xdut.xready.su) v(xdut.xready.sub)
+* stop once the trip's inverter leaves VSS: the release snaps off within 1 us, and ngspice
+* loses its time step there (design notes, time steps lost at READY's edges)
+stop when v(xdut.xready.sub) gt 0.1
+run
+write trip_fall.raw
+.endc
+.end
