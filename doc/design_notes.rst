@@ -701,6 +701,72 @@ onoise_total (within 1e-8 at the three corners). At typ amplifier A gives
 loops' 60 kHz bandwidth. Seven attempts on the amplifier are listed below; the
 best that starts at every corner is the present amplifier.
 
+Seventh cut: the supply trip
+----------------------------
+
+The runs named here are scratch benches in build/explore (not kept) on the
+schematic core, unless a note names a design run or the extracted core.
+
+Reference held at 1.08 V in the middle of the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The supply trip compared VDD with pl (0.365 V, a tap of core B's current
+in rppd) plus the source-gate voltage of a 0.5/50 um PMOS (MD) at a copy of core
+B's current. MD ran about 0.29 V above its threshold, and that overdrive, which
+grows with temperature as the mobility falls, cancelled the threshold's fall:
+the trip stayed within 1.01 to 1.08 V from -40 to 125 C, while the supply at
+which VREF is within 1 % falls by 120 mV over the range. The overdrive also
+followed fast rppd (more current) by about 35 mV. With slow MOS, slow junctions
+and fast rppd the trip lay at 1.078, 1.082 and 1.073 V at -10, 27 and 125 C
+(a scratch run of the sixth cut on a fall at 0.25 mV/us), so VREF stayed held
+at 25.6 mV after a ramp to 1.08 V, and the signed-off corners, which run slow
+MOS only at -40 C, did not show it. The rows function_crossing and
+ready_end_crossing of signoff/durabandgap_crossing.toml hold that case.
+
+Fix. MD is 1.6/20 um and runs in weak inversion, where its source-gate voltage
+falls with temperature by about 0.45 to 0.65 mV/K, near the 0.6 to 0.8 mV/K of
+the within-1 % supply, and moves only a few millivolts with the rppd corner. pl
+moved up to 0.88 of p for the level. The trip now lies 9.5 to 91 mV above the
+within-1 % supply and 10.4 mV or more below 1.08 V at twelve corners and
+crossings at five temperatures (Design runs, Seventh cut). The least margins
+are at -40 C: fs (slow PMOS, fast NMOS) above the within-1 % supply, and slow
+MOS with fast rppd below 1.08 V. The spread between these two, 17 mV, comes
+from the NMOS corner, which moves the within-1 % supply less than the trip;
+no width or length of MD (0.56/7 to 8/50 um) narrowed it.
+
+Attempts. A wider MD at the old tap (1.5 to 3 um) put the trip below the
+within-1 % supply, where core B's current already sags and the trip follows it
+down. MD at 4/50 um with pl at 0.89 of p met both margins on a fall of
+1 mV/us, but its 200 um2 gate on pl, whose source resistance is RQ2's
+3.4 MOhm because MQP feeds p as a current, made the trip depend on the rate:
+on a fall of 0.25 mV/us it read 10 mV higher (1.080 V at slow MOS with fast
+rppd, -40 C). Between the two rates the trip moves by 5 mV at 1.6/20 um and
+by 4.6 mV at 0.8/10 um, so the rest of the lag lies outside MD's gate.
+
+Matching. The trip's spread under mismatch came from pl, which follows core
+B's current: 4.6 mV sigma at typ, -40 C (20 fixed seeds, scratch) with MQP at
+2/7 um, 3.9 mV with MQP at 4/14 um. MQP is 4.2/14 um, which gives p the current
+of the earlier 2/7 um copy.
+
+DC operating point at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the new tap, the DC operating point of the whole reference at fast_hot and
+1.2 V (the first point of the tc and model benches) failed in gmin and source
+stepping, on the extracted core, with the nodesets of the running state, with
+no nodesets on dbg_ready, with MD's gate tied to VSS and with pl on a copy
+branch of its own; taps at 0.77 of p and below converged, and from 0.80 up
+failed. More gmin or source
+steps, a smaller gminfactor, KLU, rshunt and pivoting options did not help. A
+transient operating point (``optran``) found the running state, but in a DC
+temperature sweep it replaces gmin stepping at every step that needs it, and
+the tc bench then read 2042 ppm/C at typ; with gmin stepping kept before it,
+the sweep at fast_hot started in the held state. RQ1 drawn as two 455 um
+halves converges at typ, slow_cold and fast_hot (tc, stab and model benches,
+extracted core, 100 s), with VREF and every figure as before. This is the
+same dependence on the netlist as in Operating points that stalled, and a
+change to dbg_ready can bring it back.
+
 Misses recorded
 ---------------
 

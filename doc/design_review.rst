@@ -402,7 +402,8 @@ plans; the sixth cut answers them.
      - dbg_ready holds VREF at VSS through a thick-oxide switch until the loops hold, core B
        runs at its own current, no dip is in progress and the supply is above its trip. VREF
        peaks at 552 to 555 mV on the 10 us and 1 ms ramps and the dip at the three corners.
-     - The rows peak_10us, peak_1ms and peak_dip; the design runs of Power-up and READY
+     - The rows peak_10us, peak_1ms and peak_dip; the design runs of Sixth cut: power-up
+       and READY
        (ramps of 1 us and 10 ms, a dip to 0.8 V, a rest at 0.7 V, a slow fall, the ten
        crossings).
    * - Noise 921 to 935 uVrms; the design runs ranked by ngspice's per-device totals, which
@@ -436,3 +437,7 @@ plans; the sixth cut answers them.
        that supply and 1.08 V.
      - The supply_dc and trip design runs at the three corners and ten crossings (Design
        runs).
+   * - Filed later: at ss, hbt wcs, res bcs the trip lay above 1.08 V from -10 to 60 C.
+     - high
+     - MD in weak inversion, pl raised: trip above the within-1 % supply, below 1.08 V.
+     - Row function_crossing; trip_fall design run, five temperatures.

@@ -1489,8 +1489,8 @@ amplifier B, which is biased from core A, and VREF is back within 1 % of
 550 mV 27 to 36 us after the release. The last column is the last crossing of
 544.5 mV.
 
-Power-up and READY
-------------------
+Sixth cut: power-up and READY
+-----------------------------
 
 These runs are of the reference with dbg_ready, on frozen copies of the five schematic netlists
 in ``build/design/runs/nl``. They go through ``build/design/runs/design_runs.toml``, a copy of
@@ -1910,3 +1910,328 @@ Failures and stops
 
 The 1 us, 10 ms, dip, rest and fall runs were made at the three signed-off corners only. The
 1 ms trip ran at 1.08 V at every corner, and not at the corners' own supplies.
+
+Seventh cut: the supply trip
+----------------------------
+
+These runs are of commit c49b215 (the seventh cut of dbg_ready) on the schematic netlists
+in ``build/netlist``, through ``bench/design/design.toml``, whose corner ss_hbtwcs_resbcs_27
+is the crossing of the row function_crossing (ss, hbt wcs, res bcs, cap typical). Each
+command below was run once; ``--at temp`` moves every corner to the five temperatures, so
+sf_hot and fs_hot repeat sf_cold and fs_cold there and are not listed. The within-1 % supply
+comes from the reference without dbg_ready (``bench/design/supply_free.cir``: the top level
+with dbg_ready left out, a 100 us ramp to 1.32 V or the corner's supply, then a fall at
+0.25 mV/us), as the lowest supply on the fall above which VREF stays within 1 % of its value at
+the corner's supply. dbg_ready does not take part in that run, so it was made before the change
+(``build/design/free`` and ``build/design/free2``). The trip is the supply at which the trip
+inverter's output sub leaves VSS (0.1 V) on a fall at 0.25 mV/us from the running state at
+1.32 V (``bench/design/trip_fall.cir``, which stops there, because ngspice loses its time step
+when the release snaps off less than 1 us later).
+
+.. code-block:: sh
+
+   T=bench/design/design.toml
+   C12=typ,slow_cold,fast_hot,ff_hot_low_supply,ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs,ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,fs_cold,ss_hbtwcs_resbcs_27
+   X=ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs,ff_hot_low_supply,ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
+   signoff sim $T supply_free --corner typ,slow_cold,fast_hot,ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs,ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,fs_cold --at temp=-40,-10,27,60,125 -j 4 --schematic --out build/design/free
+   signoff sim $T supply_free --corner ff_hot_low_supply,ss_hbtwcs_resbcs_27,sf_hot,fs_hot --at temp=-40,-10,27,60,125 -j 8 --schematic --out build/design/free2
+   signoff sim $T trip_fall --corner $C12 --at temp=-40,-10,27,60,125 -j 8 --schematic --out build/design/runs7/trip_fall
+   signoff sim $T startup_ready --corner $X --at tramp=1e-5 -j 8 --schematic --out build/design/runs7/ramp_10us_crossings
+   signoff sim $T tc --corner $X --schematic -j 8 --out build/design/runs7/tc_crossings
+   signoff sim $T psrr --corner $X --at vdd=1.08 --schematic -j 8 --out build/design/runs7/psrr_crossings
+   signoff sim $T trip --corner $C12 --at temp=-40,-10,27,60,125 --at tramp=1e-3 --at vdd=1.08 -j 8 --schematic --out build/design/runs7/trip_ramp
+
+.. list-table:: Supply trip on a fall at 0.25 mV/us, in V (within-1 % supply, trip above it in mV, trip below 1.08 V in mV); trip_fall and supply_free
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - -10 C
+     - 27 C
+     - 60 C
+     - 125 C
+   * - typ
+     - 1.0155 (0.9987, +16.8, 64.5)
+     - 1.0046 (0.9776, +27.0, 75.4)
+     - 0.9878 (0.9493, +38.5, 92.2)
+     - 0.9701 (0.9223, +47.8, 109.9)
+     - 0.9273 (0.8726, +54.8, 152.7)
+   * - slow_cold
+     - 1.0560 (1.0323, +23.7, 24.0)
+     - 1.0460 (1.0130, +33.0, 34.0)
+     - 1.0303 (0.9866, +43.7, 49.7)
+     - 1.0135 (0.9611, +52.4, 66.5)
+     - 0.9720 (0.9080, +64.0, 108.0)
+   * - fast_hot
+     - 0.9745 (0.9589, +15.6, 105.5)
+     - 0.9623 (0.9332, +29.2, 117.7)
+     - 0.9442 (0.8994, +44.8, 135.8)
+     - 0.9252 (0.8710, +54.2, 154.8)
+     - 0.8817 (0.8458, +36.0, 198.3)
+   * - ff_hot_low_supply
+     - 0.9745 (0.9602, +14.3, 105.5)
+     - 0.9623 (0.9349, +27.4, 117.7)
+     - 0.9442 (0.9018, +42.4, 135.8)
+     - 0.9252 (0.8734, +51.8, 154.8)
+     - 0.8817 (0.8459, +35.8, 198.3)
+   * - ss_cold_hbtwcs_resbcs
+     - 1.0695 (1.0432, +26.3, 10.5)
+     - 1.0611 (1.0260, +35.1, 18.9)
+     - 1.0472 (1.0019, +45.3, 32.8)
+     - 1.0318 (0.9780, +53.8, 48.2)
+     - 0.9933 (0.9226, +70.7, 86.7)
+   * - ss_cold_hbtbcs_reswcs
+     - 1.0497 (1.0226, +27.1, 30.3)
+     - 1.0390 (1.0021, +36.9, 41.0)
+     - 1.0222 (0.9744, +47.8, 57.8)
+     - 1.0043 (0.9475, +56.8, 75.7)
+     - 0.9607 (0.8915, +69.2, 119.3)
+   * - ff_hot_hbtwcs_resbcs
+     - 0.9808 (0.9688, +12.1, 99.2)
+     - 0.9693 (0.9436, +25.7, 110.7)
+     - 0.9522 (0.9094, +42.8, 127.8)
+     - 0.9341 (0.8816, +52.5, 145.9)
+     - 0.8923 (0.8595, +32.9, 187.7)
+   * - ss_cold_fast_passives
+     - 1.0632 (1.0340, +29.2, 16.8)
+     - 1.0540 (1.0153, +38.7, 26.0)
+     - 1.0391 (0.9895, +49.6, 40.9)
+     - 1.0227 (0.9638, +58.9, 57.3)
+     - 0.9821 (0.9004, +81.7, 97.9)
+   * - ff_hot_slow_passives
+     - 0.9667 (0.9533, +13.4, 113.3)
+     - 0.9533 (0.9211, +32.2, 126.7)
+     - 0.9340 (0.8575, +76.5, 146.0)
+     - 0.9138 (0.8227, +91.1, 166.2)
+     - 0.8688 (0.8397, +29.1, 211.2)
+   * - sf_cold
+     - 0.9945 (0.9688, +25.6, 85.5)
+     - 0.9836 (0.9481, +35.5, 96.4)
+     - 0.9670 (0.9197, +47.3, 113.0)
+     - 0.9491 (0.8913, +57.8, 130.9)
+     - 0.9057 (0.8394, +66.3, 174.3)
+   * - fs_cold
+     - 1.0363 (1.0268, +9.5, 43.7)
+     - 1.0251 (1.0050, +20.1, 54.9)
+     - 1.0081 (0.9752, +32.9, 71.9)
+     - 0.9901 (0.9473, +42.8, 89.9)
+     - 0.9480 (0.8974, +50.5, 132.0)
+   * - ss_hbtwcs_resbcs_27
+     - 1.0696 (1.0433, +26.3, 10.4)
+     - 1.0611 (1.0261, +35.0, 18.9)
+     - 1.0472 (1.0020, +45.2, 32.8)
+     - 1.0318 (0.9780, +53.8, 48.2)
+     - 0.9933 (0.9225, +70.8, 86.7)
+
+The trip lies 9.5 mV (fs_cold, -40 C) to 91.1 mV above the within-1 % supply, and 10.4 mV
+(ss_cold_hbtwcs_resbcs and ss_hbtwcs_resbcs_27, -40 C) or more below 1.08 V, at every corner
+and temperature. Before the change the same crossing read 1.078, 1.082 and 1.073 V at -10, 27
+and 125 C (a scratch run of the sixth cut). At ss_cold_fast_passives, 125 C, the release fails
+at 1.024 V on the fall, 42 mV before the supply trip, through the core-current check (y at
+0.36 V near its inverter's threshold); the sixth cut's trip at 1.063 V came first there
+(scratch rerun). The trip's spread under mismatch is 3.9 mV sigma at typ, -40 C (20 fixed
+seeds, a scratch run on a fall at 1 mV/us, Design notes).
+
+On a 1 ms ramp READY rises a release timer and a ready timer after the supply passes the
+trip (about 14 mV of the ramp), and the trip reads about 5 mV higher on a rising ramp of
+1 mV/us than on the slow fall. Where the trip lies within about 20 mV of 1.08 V, READY
+therefore rises just after the ramp's end, at the full supply (1.0794 V behind 10 Ohm), 0.1 to
+9.4 us after it.
+
+.. list-table:: READY's supply at its last rise on a 1 ms ramp to 1.08 V, in V; trip, --at tramp=1e-3 --at vdd=1.08
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - -10 C
+     - 27 C
+     - 60 C
+     - 125 C
+   * - typ
+     - 1.0357
+     - 1.0247
+     - 1.0078
+     - 0.9900
+     - 0.9475
+   * - slow_cold
+     - 1.0794 at 1000.1 us
+     - 1.0696
+     - 1.0538
+     - 1.0368
+     - 0.9953
+   * - fast_hot
+     - 0.9914; first 0.8648 (VREF 709 mV)
+     - 0.9791; first 0.8365 (VREF 688 mV)
+     - 0.9609
+     - 0.9419
+     - 0.8991
+   * - ff_hot_low_supply
+     - 0.9914; first 0.8648 (VREF 709 mV)
+     - 0.9791; first 0.8365 (VREF 688 mV)
+     - 0.9609
+     - 0.9419
+     - 0.8991
+   * - ss_cold_hbtwcs_resbcs
+     - 1.0794 at 1009.4 us
+     - 1.0794 at 1001.6 us
+     - 1.0672
+     - 1.0519
+     - 1.0139
+   * - ss_cold_hbtbcs_reswcs
+     - 1.0734
+     - 1.0624
+     - 1.0457
+     - 1.0277
+     - 0.9843
+   * - ff_hot_hbtwcs_resbcs
+     - stopped at 831 us
+     - stopped at 797 us
+     - 0.9697
+     - 0.9515
+     - 0.9104
+   * - ss_cold_fast_passives
+     - 1.0794 at 1001.8 us
+     - 1.0721
+     - 1.0573
+     - 1.0410
+     - 1.0213
+   * - ff_hot_slow_passives
+     - 0.9885; first 0.8621 (VREF 720 mV)
+     - stopped at 791 us
+     - stopped at 744 us
+     - 0.9350
+     - 0.8910
+   * - sf_cold
+     - 1.0146
+     - 1.0037
+     - 0.9870
+     - 0.9692
+     - 0.9263
+   * - fs_cold
+     - stopped at 868 us
+     - 1.0450; first 0.8970 (VREF 725 mV)
+     - 1.0279
+     - 1.0099
+     - 0.9680
+   * - ss_hbtwcs_resbcs_27
+     - 1.0794 at 1008.5 us
+     - 1.0794 at 1000.7 us
+     - 1.0664
+     - 1.0509
+     - 1.0129
+
+At fast_hot and ff_hot_low_supply (-40 and -10 C), ff_hot_slow_passives (-40 C) and fs_cold
+(-10 C) READY first rises at 0.84 to 0.90 V with VREF at 688 to 725 mV, falls again within a
+few microseconds, and rises for good above the trip: at such a low supply the cores hold their
+loops at a lower current, and the supply trip and the core-current check, both made from core
+B's current, pass. The sixth cut did the same at fs_cold, -40 C (0.923 V) and at
+ff_hot_slow_passives, -10 C (0.826 V, scratch rerun of its netlist), and its runs at fast_hot,
+-40 C and ff_hot_slow_passives, -40 C stopped. Five runs of this cut stopped with "Timestep
+too small" between 744 and 868 us, near the same early release, and were not repeated. The
+count of READY high with VREF outside 1 % is 1 in the six runs with an early rise and 0 in the
+others that finished.
+
+.. list-table:: 10 us ramp to the corner's supply at the ten crossings (startup_ready, --at tramp=1e-5)
+   :header-rows: 1
+
+   * - Corner
+     - VREF peak (mV)
+     - Settling (us)
+     - READY (us)
+     - Count
+   * - ss_cold_hbtwcs_resbcs
+     - 556.93
+     - 38.71
+     - 40.96
+     - 0
+   * - ss_cold_hbtbcs_reswcs
+     - 549.25
+     - 42.27
+     - 45.31
+     - 0
+   * - ff_hot_low_supply
+     - 548.76
+     - 38.41
+     - 38.95
+     - 0
+   * - ff_hot_hbtwcs_resbcs
+     - 558.61
+     - 39.74
+     - 39.83
+     - 0
+   * - ss_cold_fast_passives
+     - 551.46
+     - 36.88
+     - 38.16
+     - 0
+   * - ff_hot_slow_passives
+     - 554.55
+     - 42.60
+     - 45.69
+     - 0
+   * - sf_cold
+     - 552.55
+     - 37.05
+     - 39.18
+     - 0
+   * - sf_hot
+     - 551.13
+     - 39.37
+     - 38.53
+     - 1
+   * - fs_cold
+     - 551.87
+     - 41.26
+     - 42.94
+     - 0
+   * - fs_hot
+     - 550.85
+     - 45.28
+     - 44.48
+     - 1
+
+READY rose 0.83 us (sf_hot) and 0.80 us (fs_hot) before VREF entered its 1 % band; the sixth
+cut had sf_hot 0.86 us early and fs_hot 1.32 us late.
+
+.. list-table:: Box TC at the corner's supply and PSRR at 10 kHz, 1.08 V, at the ten crossings (tc, psrr --at vdd=1.08)
+   :header-rows: 1
+
+   * - Corner
+     - Box TC (ppm/C)
+     - PSRR (dB)
+   * - ss_cold_hbtwcs_resbcs
+     - 33.40
+     - 32.63
+   * - ss_cold_hbtbcs_reswcs
+     - 32.38
+     - 51.04
+   * - ff_hot_low_supply
+     - 9.19
+     - 50.79
+   * - ff_hot_hbtwcs_resbcs
+     - 36.53
+     - 49.45
+   * - ss_cold_fast_passives
+     - 14.10
+     - 48.12
+   * - ff_hot_slow_passives
+     - operating point failed
+     - 47.77
+   * - sf_cold
+     - 5.08
+     - 49.90
+   * - sf_hot
+     - 5.08
+     - 48.51
+   * - fs_cold
+     - 2.28
+     - 42.64
+   * - fs_hot
+     - 2.28
+     - 48.13
+
+At ss_cold_hbtwcs_resbcs the DC sweep now finds the running state at every temperature (the
+sixth cut found the held state from -10 C down). Box TC exceeds 25 ppm/C at
+ss_cold_hbtwcs_resbcs, ss_cold_hbtbcs_reswcs and ff_hot_hbtwcs_resbcs, where the junction and
+resistor corners tilt VREF apart. At ff_hot_slow_passives the operating point at 125 C failed
+(gmin stepping, then the transient operating point) and the run gave no figure.

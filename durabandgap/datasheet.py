@@ -758,9 +758,13 @@ READY_ROWS = {
 READY_TEXT = """\
 READY is low, and VREF is held at VSS through a thick-oxide switch, until both
 cores' loops hold, core B runs at its own current and the supply is above the
-trip of dbg_ready (1.04 V at typ, 1.07 V at slow_cold and 0.99 V at fast_hot on
-a 1 ms ramp, trip design run). A release timer of about 6 us then lets VREF go, and READY rises
-about 7 us later, once VREF is within 1 % of its final value. A supply fall
+trip of dbg_ready: 0.99 V at typ, 1.06 V at slow_cold and 0.88 V at fast_hot
+on a slow fall, and from -40 to 125 C at every corner and crossing 9.5 to 91 mV
+above the supply at which VREF is within 1 % and at least 10 mV below 1.08 V
+(trip_fall and supply_free design runs). A release timer of about 6 us then lets VREF go, and
+READY rises about 7 us later, once VREF is within 1 % of its final value. On a
+1 ms ramp to 1.08 V that puts READY about 14 mV of supply above the trip, so
+at slow_cold it rises at the ramp's end (trip design run). A supply fall
 of more than about 30 mV faster than about 50 mV/us takes READY low within
 tens of nanoseconds, and a supply that sinks slowly takes it low at the trip.
 Both put the hold on again.
