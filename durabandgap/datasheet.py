@@ -767,7 +767,9 @@ READY rises about 7 us later, once VREF is within 1 % of its final value. On a
 at slow_cold it rises at the ramp's end (trip design run). A supply fall
 of more than about 30 mV faster than about 50 mV/us takes READY low within
 tens of nanoseconds, and a supply that sinks slowly takes it low at the trip.
-Both put the hold on again.
+Both put the hold on again. READY does not respond to a rising supply. A fast
+supply rise reaches VREF with the supply rejection of the PSRR plot while READY
+stays high, so VREF can leave its 1 % band with READY high.
 Below about 0.7 V of supply the switch's gate no longer holds VREF at VSS, and
 VREF may rise to a few hundred millivolts, still below 572 mV. The same
 sequence follows when the supply returns.

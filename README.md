@@ -52,7 +52,7 @@ in [doc/design.rst](doc/design.rst).
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | substrate and ground |
 | VREF | output | 550 mV, for a 2 pF load to ground |
-| READY | output | high once VREF is within 1 % after power-up or a supply dip; VDD domain, drives a CMOS input (50 fF in the benches) |
+| READY | output | high once VREF is within 1 % after power-up or a supply dip; it does not flag a fast supply rise; VDD domain, drives a CMOS input (50 fF in the benches) |
 
 A chip should gate its supply monitors, and anything regulated from VREF, with
 READY, and read READY low as "VREF not valid" rather than as a supply fault.
