@@ -236,6 +236,22 @@ def ready_check(path, node, ready, supply, band, tail, origin, floor):
     return figures
 
 
+def final_state(path, node, ready, supply, tail, floor):
+    """The node's mean over the last tail and whether READY is high all through it, for runs
+    in which the reference may not start: neither needs a settling time nor a READY edge."""
+    if not (tail > 0 and floor >= 0):
+        raise MeasureError("need tail > 0 and floor >= 0")
+    time, (values, flag, rail) = read(path, node, ready, supply)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time does not rise monotonically")
+    if time[-1] <= tail:
+        raise MeasureError(f"{path}: run ends at {time[-1] * 1e6:g} us, before the tail")
+    start = time[-1] - tail
+    high = (flag > 0.5 * rail) & (flag > floor)
+    return {"vref_mv": window_mean(time, values, start) * 1e3,
+            "ready_end": float(bool(np.all(high[time >= start])))}
+
+
 def loop_gain(voltage_raw, current_raw, node, probe):
     """Loop gain T(f) by Tian's method from the voltage and the current injection runs.
 
@@ -346,6 +362,16 @@ def build_parser():
     command.add_argument("--floor", type=float, default=0.1, help="lowest READY read as high, V")
     command.set_defaults(run=lambda args: ready_check(
         args.raw, args.node, args.ready, args.supply, args.band, args.tail, args.origin, args.floor))
+
+    command = commands.add_parser("final", help="a node's final value and READY at the end")
+    command.add_argument("raw")
+    command.add_argument("--node", required=True)
+    command.add_argument("--ready", required=True, help="the READY vector")
+    command.add_argument("--supply", required=True, help="the supply vector READY is read against")
+    command.add_argument("--tail", type=float, required=True, help="window for the final value, s")
+    command.add_argument("--floor", type=float, default=0.1, help="lowest READY read as high, V")
+    command.set_defaults(run=lambda args: final_state(
+        args.raw, args.node, args.ready, args.supply, args.tail, args.floor))
 
     command = commands.add_parser("loop", help="phase margin by Tian's method")
     command.add_argument("vraw", help="run with the probe source at AC 1")

@@ -305,6 +305,25 @@ def test_ready_never_fails(runs):
     assert "does not rise" in result.stderr
 
 
+FINAL = ["--node", "v(vref)", "--supply", "v(vdd)", "--tail", "50e-6"]
+
+
+def test_final_ready_high(runs):
+    values = figures(measure("final", runs / "ready.raw", "--ready", "v(good)", *FINAL))
+    assert values == {"vref_mv": pytest.approx(550, abs=1e-3), "ready_end": 1}
+
+
+def test_final_ready_never_is_a_figure(runs):
+    values = figures(measure("final", runs / "ready.raw", "--ready", "v(never)", *FINAL))
+    assert values["ready_end"] == 0 and values["vref_mv"] == pytest.approx(550, abs=1e-3)
+
+
+def test_final_tail_too_long_fails(runs):
+    arguments = FINAL.copy()
+    arguments[-1] = "300e-6"
+    assert_failed(measure("final", runs / "ready.raw", "--ready", "v(good)", *arguments))
+
+
 def test_settle_run_too_short_fails(runs):
     arguments = SETTLE.copy()
     arguments[1] = "160e-6"
