@@ -1,7 +1,7 @@
 * startup: VREF after a supply ramp from 0 to {vdd} in {tramp}
 
 .include spice/durabandgap.spice
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-4 klu
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 10

@@ -672,14 +672,14 @@ C {lab_wire.sym} 1250 60 0 0 {name=l22 lab=tb}
 C {lab_wire.sym} 970 20 3 0 {name=l23 lab=kb1}
 C {lab_wire.sym} 1610 20 3 1 {name=l24 lab=kb2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -260 0 0 {name=MQP model=sg13_lv_pmos spiceprefix=X w=4.2u l=14u ng=1 m=1}
-C {sg13g2_pr/rppd.sym} 1840 -150 0 0 {name=RQ1A model=rppd spiceprefix=X w=0.5u l=455u m=1 b=0 body=VSS value=""}
-C {sg13g2_pr/rppd.sym} 1840 -60 0 0 {name=RQ1B model=rppd spiceprefix=X w=0.5u l=455u m=1 b=0 body=VSS value=""}
-C {sg13g2_pr/rppd.sym} 1840 120 0 0 {name=RQ2 model=rppd spiceprefix=X w=0.5u l=6590u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 1840 -150 0 0 {name=RQ1A model=rppd spiceprefix=X w=0.5u l=447u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 1840 -60 0 0 {name=RQ1B model=rppd spiceprefix=X w=0.5u l=447u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 1840 120 0 0 {name=RQ2 model=rppd spiceprefix=X w=0.5u l=6478u m=1 b=0 body=VSS value=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -260 0 0 {name=MD model=sg13_lv_pmos spiceprefix=X w=1.6u l=20u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2060 260 0 1 {name=MDN model=sg13_lv_nmos spiceprefix=X w=1u l=14u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 260 0 1 {name=MDN model=sg13_lv_nmos spiceprefix=X w=3u l=42u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -260 0 0 {name=MQ2 model=sg13_lv_pmos spiceprefix=X w=1u l=14u ng=1 m=1}
 C {lab_pin.sym} 2180 -260 0 0 {name=l25 lab=GB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 260 0 0 {name=MQN model=sg13_lv_nmos spiceprefix=X w=1u l=14u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 260 0 0 {name=MQN model=sg13_lv_nmos spiceprefix=X w=3u l=42u ng=1 m=1}
 C {lab_wire.sym} 1840 -215 3 0 {name=l26 lab=p}
 C {lab_wire.sym} 1900 0 0 0 {name=l27 lab=pl}
 C {lab_wire.sym} 2040 20 3 1 {name=l28 lab=su}
@@ -889,7 +889,12 @@ small on pl} 2060 -200 0 0 0.2 0.2 {}
 T {su high once vdd
 clears the trip} 2060 -110 0 0 0.2 0.2 {}
 T {second copy
-as the pull-down} 2070 300 0 0 0.2 0.2 {}
+as the pull-down;
+3/42 um, so that its
+mismatch moves the
+trip by about 1 mV;
+w/l 1/14 for the dc
+operating point} 2070 300 0 0 0.2 0.2 {}
 T {copy of core b's
 current} 2460 -200 0 0 0.2 0.2 {}
 T {core b's current above

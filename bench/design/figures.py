@@ -305,9 +305,9 @@ def trip_fall(folder):
     half = np.flatnonzero(su < supply / 2)
     if not fired.size or not half.size:
         raise SystemExit("trip_fall: the supply trip does not fire on the fall to 0.8 V")
-    if supply[0] - supply[fired[0]] < 0.05:
+    if su[0] < supply[0] / 2 or supply[0] - supply[fired[0]] < 0.01:
         raise SystemExit(f"trip_fall: the trip fires at {supply[fired[0]]:.4f} V, "
-                         "within 50 mV of the start of the fall")
+                         "within 10 mV of the start of the fall, or su starts low")
     return {"vdd_trip": supply[fired[0]], "vdd_su_half": supply[half[0]],
             "vref_at_trip_mv": vref[fired[0]] * 1e3,
             "trip_below_1v08_mv": (1.08 - supply[fired[0]]) * 1e3}

@@ -1,10 +1,11 @@
-* trip_fall: dbg_ready's supply trip on a slow supply fall from the running state at 1.32 V
+* trip_fall: dbg_ready's supply trip on a slow supply fall from the running state at 1.12 V
 
 .include spice/durabandgap.spice
 .option method=gear reltol=1e-3 klu
 
-* down from the corner's supply or 1.32 V to 0.8 V at 0.25 mV/us, from an ideal source
-.param vtop = {max(vdd, 1.32)} tend = {(vtop - 0.8) * 4m}
+* down from 1.12 V to 0.8 V at 0.0625 mV/us, from an ideal source: slow against the 10 us
+* time constant of su, so the trip reads within about 1 mV of its static value
+.param vtop = 1.12 tend = {(vtop - 0.8) * 16m}
 vsupply vdd 0 pwl(0 {vtop} {tend} 0.8)
 cload vref 0 2p
 cready ready 0 50f
