@@ -244,13 +244,15 @@ detector followed by a current-starved inverter:
        beat a reference at 0.4 of the tail, so the inputs must lie within about 0.4 n V_T
        (10 to 20 mV)
    * - the supply is above its trip
-     - a copy of core B's current into 7.5 mm of rppd gives p and a tap pl at 0.88 of p; VDD
+     - a copy of core B's current into 7.4 mm of rppd gives p and a tap pl at 0.88 of p; VDD
        must exceed pl by the threshold of a 1.6/20 um PMOS in weak inversion at a copy of core
-       B's current, which falls with temperature about as fast as the supply the cores need.
-       On a slow fall the trip lies at 1.056 V at slow_cold, 0.988 V at typ and 0.882 V at
-       fast_hot, and at every corner and crossing from -40 to 125 C 9.5 to 91 mV above the
-       supply at which VREF is within 1 % and 10.4 mV or more below 1.08 V (trip_fall and
-       supply_free design runs)
+       B's current through a 3/42 um NMOS mirror, which falls with temperature about as fast
+       as the supply the cores need. On a fall at 0.0625 mV/us the trip lies at 1.049 V at
+       slow_cold, 0.980 V at typ and 0.876 V at fast_hot, and at every corner and crossing
+       from -40 to 125 C 2.7 to 84 mV above the supply at which VREF is within 1 % and
+       17.8 mV or more below 1.08 V. Where it lies closest to 1.08 V (slow MOS, slow
+       junctions, fast rppd, -40 C) its mismatch spread is 3.3 mV sigma, so the margin is
+       5.4 sigma (trip_fall, trip_spread and supply_free design runs)
    * - core B runs at its own current
      - p must exceed the gate voltage of a 0.5/128 um NMOS at a copy of core B's current, which
        sits near its zero-temperature-coefficient point (0.52 to 0.53 V at every corner), so core

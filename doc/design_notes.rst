@@ -767,6 +767,70 @@ extracted core, 100 s), with VREF and every figure as before. This is the
 same dependence on the netlist as in Operating points that stalled, and a
 change to dbg_ready can bring it back.
 
+Eighth cut: the trip's mismatch
+-------------------------------
+
+The runs named here are scratch benches in build/explore (not kept) on the
+schematic core, with 16 fixed seeds of the kit's mismatch models, unless a
+note names a design run, a row or the extracted core.
+
+Parts held at 1.08 V when cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. At slow MOS, slow junctions and fast rppd, -40 C, the trip lay 10.4 mV
+below 1.08 V on a slow fall, and its mismatch spread, measured on the seventh
+cut only at typ, -40 C, where the margin is 64 mV, was 3.9 mV sigma. At that
+crossing the spread is 4.5 mV sigma (4.4 mV on the extracted core, whose trip
+lies 2.3 mV higher), so samples 2 and 14 of the row
+function_crossing_mismatch (extracted core, 10 us ramp to 1.08 V) released,
+rose to 547 and 548 mV and were held again, below 50 mV by 66 and 74 us; in
+the scratch runs of a slow fall on the extracted core their trips were the
+highest of the sixteen (1.0781 and 1.0780 V at 0.25 mV/us). The trip's spread
+split into pl, 3.2 mV sigma, and MD's source-gate voltage at MDN's current,
+2.9 mV. pl followed
+core B's own current (0.95 correlation with core B's source-gate voltage), and
+a copy MQP of four times the area left it unchanged. MD's part followed nq
+(0.87 correlation): the 1/14 um MQN/MDN pair, at a gm/I of 25/V, set MDN's
+current, and MD's I/gm of 66 mV turns that into supply.
+
+Fix. MQN and MDN are 3/42 um: MD's part falls to 1.1 mV sigma and the trip's to
+3.3 mV. pl is 9 mV lower (RQ1 halves 447 um, RQ2 6478 um), so the trip lies
+at least 17.8 mV below 1.08 V (Design runs, Eighth cut), and all sixteen samples
+of the row start.
+
+Attempts. MQN and MDN at 2/56 um gave 1.0 mV for MD's part, and all sixteen
+samples of the row started with it, but the DC operating point of the stab
+bench at fast_hot failed (gmin and source stepping, extracted core; ngspice
+ran into the 30-minute time-out in sign-off). At 1.5/42 and 2/40 um it failed
+too; at 2/28, 3/42 and 4/56 um, all at W/L 1/14, it converged. This is the
+same dependence on the netlist as in DC operating point at fast_hot.
+
+Rate of the trip fall. The trip lags a falling supply: on a fall at 0.25 mV/us
+it read 1.3 mV (seventh cut) and 2.0 mV (MQN and MDN at 2/56 um) below its
+value on a fall at 0.0625 mV/us, at slow MOS, slow junctions and fast rppd,
+-40 C, a lag of about 7 and 11 us. The trip_fall design run now falls at 0.0625 mV/us from 1.12 V.
+
+Time steps lost in the mismatch run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. In the row function_crossing_mismatch one sample in sixteen stopped
+with "Timestep too small" at 6.8 us of the 10 us ramp (VDD near 0.74 V), in a
+junction of the extracted core: sample 8 before the fix, sample 7 with MQN
+and MDN at 2/56 um.
+
+Fix. bench/startup.cir runs at reltol 1e-4. A 50 ns step limit or gmin of
+1e-11 also ran through; reltol 1e-4 gave the same final VREF as 1e-3 in a
+sample that ran with both (545.321 mV), at 1.8 times the run time. The
+10 us design run at ss_cold_hbtbcs_reswcs (schematic) still stopped, at 42.6 us
+in a junction of core A; it is listed in signoff/pending.
+
+Noise
+~~~~~
+
+The noise bench read 904, 901 and 912 uVrms at typ, slow_cold and fast_hot in
+the signoff run of 5ed512d, against 885, 871 and 889 uVrms on the seventh cut.
+The cut changed no device on the cores' nodes; the cause was not looked for.
+
 Misses recorded
 ---------------
 

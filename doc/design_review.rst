@@ -441,3 +441,8 @@ plans; the sixth cut answers them.
      - high
      - MD in weak inversion, pl raised: trip above the within-1 % supply, below 1.08 V.
      - Row function_crossing; trip_fall design run, five temperatures.
+   * - Filed later: at ss, hbt wcs, res bcs, -40 C two of sixteen mismatch samples stayed
+       held at 1.08 V.
+     - high
+     - MQN and MDN 3/42 um, pl 9 mV lower: trip spread 3.3 mV sigma.
+     - Rows function_crossing_mismatch and ready_end_crossing_mismatch.

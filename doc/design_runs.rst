@@ -2235,3 +2235,210 @@ sixth cut found the held state from -10 C down). Box TC exceeds 25 ppm/C at
 ss_cold_hbtwcs_resbcs, ss_cold_hbtbcs_reswcs and ff_hot_hbtwcs_resbcs, where the junction and
 resistor corners tilt VREF apart. At ff_hot_slow_passives the operating point at 125 C failed
 (gmin stepping, then the transient operating point) and the run gave no figure.
+
+Eighth cut: the trip's mismatch
+-------------------------------
+
+These runs are of commit 5ed512d (the eighth cut of dbg_ready) on the schematic netlists in
+``build/netlist``, through ``bench/design/design.toml``. Each command below was run once. The
+trip is the supply at which sub leaves VSS (0.1 V) on a fall at 0.0625 mV/us from the running
+state at 1.12 V (``bench/design/trip_fall.cir``); the seventh cut's table above fell at
+0.25 mV/us, where the trip reads about 2 mV lower (Design notes, Eighth cut). The within-1 %
+supply is the seventh cut's supply_free run: dbg_ready takes no part in it, and the cores and
+amplifiers did not change. trip_spread is the trip_fall bench in 16 fixed-seed mismatch
+samples of the kit's models at ss_cold_hbtwcs_resbcs, -40 C, where the trip lies closest to
+1.08 V.
+
+.. code-block:: sh
+
+   T=bench/design/design.toml
+   A=typ,slow_cold,fast_hot,ff_hot_low_supply,ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs
+   B=ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,fs_cold,ss_hbtwcs_resbcs_27
+   X=ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs,ff_hot_low_supply,ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot
+   signoff sim $T trip_fall --corner ss_cold_hbtwcs_resbcs --samples 16 -j 2 --schematic --out build/design/runs8/trip_spread
+   signoff sim $T trip_fall --corner $A --at temp=-40,-10,27,60,125 --samples 0 -j 2 --schematic --out build/design/runs8/trip_fall_a
+   signoff sim $T trip_fall --corner $B --at temp=-40,-10,27,60,125 --samples 0 -j 2 --schematic --out build/design/runs8/trip_fall_b
+   signoff sim $T startup_ready --corner $X --at tramp=1e-5 -j 2 --schematic --out build/design/runs8/ramp_10us_crossings
+
+.. list-table:: Supply trip on a fall at 0.0625 mV/us, in V (within-1 % supply, trip above it in mV, trip below 1.08 V in mV); trip_fall and supply_free
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - -10 C
+     - 27 C
+     - 60 C
+     - 125 C
+   * - typ
+     - 1.0085 (0.9987, +9.8, 71.5)
+     - 0.9973 (0.9776, +19.7, 82.7)
+     - 0.9803 (0.9493, +31.0, 99.7)
+     - 0.9624 (0.9223, +40.1, 117.6)
+     - 0.9209 (0.8726, +48.3, 159.1)
+   * - slow_cold
+     - 1.0489 (1.0323, +16.6, 31.1)
+     - 1.0387 (1.0130, +25.7, 41.3)
+     - 1.0228 (0.9866, +36.2, 57.2)
+     - 1.0058 (0.9611, +44.7, 74.2)
+     - 0.9648 (0.9080, +56.8, 115.2)
+   * - fast_hot
+     - 0.9674 (0.9589, +8.5, 112.6)
+     - 0.9550 (0.9332, +21.8, 125.0)
+     - 0.9368 (0.8994, +37.4, 143.2)
+     - 0.9178 (0.8710, +46.8, 162.2)
+     - 0.8761 (0.8458, +30.3, 203.9)
+   * - ff_hot_low_supply
+     - 0.9674 (0.9602, +7.2, 112.6)
+     - 0.9550 (0.9349, +20.1, 125.0)
+     - 0.9368 (0.9018, +35.0, 143.2)
+     - 0.9178 (0.8734, +44.4, 162.2)
+     - 0.8761 (0.8459, +30.2, 203.9)
+   * - ss_cold_hbtwcs_resbcs
+     - 1.0621 (1.0432, +19.0, 17.9)
+     - 1.0534 (1.0260, +27.4, 26.6)
+     - 1.0394 (1.0019, +37.5, 40.6)
+     - 1.0240 (0.9780, +46.0, 56.0)
+     - 0.9858 (0.9226, +63.2, 94.2)
+   * - ss_cold_hbtbcs_reswcs
+     - 1.0426 (1.0226, +20.0, 37.4)
+     - 1.0315 (1.0021, +29.4, 48.5)
+     - 1.0147 (0.9744, +40.3, 65.3)
+     - 0.9968 (0.9475, +49.3, 83.2)
+     - 0.9539 (0.8915, +62.4, 126.1)
+   * - ff_hot_hbtwcs_resbcs
+     - 0.9737 (0.9688, +4.9, 106.3)
+     - 0.9620 (0.9436, +18.4, 118.0)
+     - 0.9447 (0.9094, +35.3, 135.3)
+     - 0.9266 (0.8816, +45.0, 153.4)
+     - 0.8865 (0.8595, +27.0, 193.5)
+   * - ss_cold_fast_passives
+     - 1.0558 (1.0340, +21.8, 24.2)
+     - 1.0463 (1.0153, +31.0, 33.7)
+     - 1.0313 (0.9895, +41.8, 48.7)
+     - 1.0149 (0.9638, +51.1, 65.1)
+     - 0.9747 (0.9004, +74.3, 105.3)
+   * - ff_hot_slow_passives
+     - 0.9599 (0.9533, +6.6, 120.1)
+     - 0.9464 (0.9211, +25.3, 133.6)
+     - 0.9269 (0.8575, +69.4, 153.1)
+     - 0.9068 (0.8227, +84.1, 173.2)
+     - 0.8638 (0.8397, +24.1, 216.2)
+   * - sf_cold
+     - 0.9871 (0.9688, +18.3, 92.9)
+     - 0.9760 (0.9481, +27.9, 104.0)
+     - 0.9592 (0.9197, +39.5, 120.8)
+     - 0.9413 (0.8913, +50.0, 138.7)
+     - 0.8987 (0.8394, +59.3, 181.3)
+   * - fs_cold
+     - 1.0295 (1.0268, +2.7, 50.5)
+     - 1.0180 (1.0050, +13.0, 62.0)
+     - 1.0009 (0.9752, +25.7, 79.1)
+     - 0.9828 (0.9473, +35.5, 97.2)
+     - 0.9423 (0.8974, +44.9, 137.7)
+   * - ss_hbtwcs_resbcs_27
+     - 1.0622 (1.0433, +18.9, 17.8)
+     - 1.0534 (1.0261, +27.3, 26.6)
+     - 1.0394 (1.0020, +37.4, 40.6)
+     - 1.0240 (0.9780, +46.0, 56.0)
+     - 0.9858 (0.9225, +63.3, 94.2)
+
+The trip lies 2.7 mV (fs_cold, -40 C) to 84.1 mV above the within-1 % supply, and 17.8 mV
+(ss_hbtwcs_resbcs_27 and ss_cold_hbtwcs_resbcs, -40 C) or more below 1.08 V, at every corner
+and temperature. Both least margins are at -40 C, as on the seventh cut, where they were 9.5
+and 10.4 mV on the faster fall.
+
+.. list-table:: Supply trip in 16 fixed-seed mismatch samples at ss_cold_hbtwcs_resbcs, -40 C, fall at 0.0625 mV/us (trip_spread)
+   :header-rows: 1
+
+   * - Figure
+     - Mean (V)
+     - Sigma (mV)
+     - Lowest (V)
+     - Highest (V)
+   * - trip (sub leaves VSS)
+     - 1.0610
+     - 3.29
+     - 1.0541
+     - 1.0665
+   * - su at half the supply
+     - 1.0630
+     - 3.31
+     - 1.0560
+     - 1.0684
+
+The margin of 17.8 mV below 1.08 V at this crossing is 5.4 sigma of the trip's spread; the
+highest sample lies 13.5 mV below 1.08 V. su crosses half the supply 2.0 mV above the trip.
+The seventh cut's spread at the same crossing was 4.5 mV sigma (scratch run, Design notes).
+The rows function_crossing_mismatch and ready_end_crossing_mismatch run the same crossing on
+the extracted core with a 10 us ramp to 1.08 V, where the trip lies about 2.3 mV higher than
+on the schematic (scratch mismatch runs of the seventh cut).
+
+.. list-table:: 10 us ramp to the corner's supply at the ten crossings (startup_ready, --at tramp=1e-5)
+   :header-rows: 1
+
+   * - Corner
+     - VREF peak (mV)
+     - Settling (us)
+     - READY (us)
+     - Count
+   * - ss_cold_hbtwcs_resbcs
+     - 556.95
+     - 38.18
+     - 40.45
+     - 0
+   * - ss_cold_hbtbcs_reswcs
+     - stopped at 42.6 us
+     - no figure
+     - no figure
+     - no figure
+   * - ff_hot_low_supply
+     - 548.77
+     - 38.41
+     - 38.93
+     - 0
+   * - ff_hot_hbtwcs_resbcs
+     - 558.61
+     - 39.75
+     - 39.81
+     - 0
+   * - ss_cold_fast_passives
+     - 551.46
+     - 36.58
+     - 37.85
+     - 0
+   * - ff_hot_slow_passives
+     - 554.55
+     - 42.61
+     - 45.73
+     - 0
+   * - sf_cold
+     - 552.58
+     - 36.59
+     - 38.75
+     - 0
+   * - sf_hot
+     - 551.13
+     - 39.06
+     - 38.25
+     - 1
+   * - fs_cold
+     - 551.87
+     - 39.54
+     - 41.22
+     - 0
+   * - fs_hot
+     - 550.85
+     - 45.25
+     - 44.47
+     - 1
+
+READY rose 0.82 us (sf_hot) and 0.79 us (fs_hot) before VREF entered its 1 % band, as on the
+seventh cut. The run at ss_cold_hbtbcs_reswcs stopped with "Timestep too small" at 42.6 us in
+a junction of core A, after both start-ups had let go, and was not repeated; the seventh cut's
+run there finished (VREF 549.25 mV, READY at 45.31 us).
+
+The 1 ms ramp of the trip bench (READY's supply on a slow rise), the TC and PSRR crossings and
+the noise_parts and iq runs were not rerun on this cut, for lack of time. The cut moved no
+device that loads the cores (MQP, MQ2 and MEP on GB and the window pairs on A1 to B2 are as
+before). READY's supply on a 1 ms ramp follows the trip, which lies about 9 mV lower at
+ss_cold_hbtwcs_resbcs, so the seventh cut's 1 ms table is not a figure of this cut.

@@ -758,13 +758,14 @@ READY_ROWS = {
 READY_TEXT = """\
 READY is low, and VREF is held at VSS through a thick-oxide switch, until both
 cores' loops hold, core B runs at its own current and the supply is above the
-trip of dbg_ready: 0.99 V at typ, 1.06 V at slow_cold and 0.88 V at fast_hot
-on a slow fall, and from -40 to 125 C at every corner and crossing 9.5 to 91 mV
-above the supply at which VREF is within 1 % and at least 10 mV below 1.08 V
-(trip_fall and supply_free design runs). A release timer of about 6 us then lets VREF go, and
-READY rises about 7 us later, once VREF is within 1 % of its final value. On a
-1 ms ramp to 1.08 V that puts READY about 14 mV of supply above the trip, so
-at slow_cold it rises at the ramp's end (trip design run). A supply fall
+trip of dbg_ready: 0.98 V at typ, 1.05 V at slow_cold and 0.88 V at fast_hot
+on a slow fall, and from -40 to 125 C at every corner and crossing 2.7 to 84 mV
+above the supply at which VREF is within 1 % and at least 17.8 mV below 1.08 V,
+5.4 sigma of its mismatch spread where it lies closest to 1.08 V (trip_fall,
+trip_spread and supply_free design runs). A release timer of about 6 us then
+lets VREF go, and READY rises about 7 us later, once VREF is within 1 % of its
+final value. On a 1 ms ramp to 1.08 V READY rises about 23 mV of supply above
+the trip at slow_cold, 993 us after the ramp's start (signoff run). A supply fall
 of more than about 30 mV faster than about 50 mV/us takes READY low within
 tens of nanoseconds, and a supply that sinks slowly takes it low at the trip.
 Both put the hold on again. READY does not respond to a rising supply. A fast

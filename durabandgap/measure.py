@@ -351,25 +351,25 @@ def build_parser():
     command.set_defaults(run=lambda args: settling(
         args.raw, args.node, args.ramp, args.low, args.high, args.band, args.tail))
 
+    def ready_arguments(command):
+        command.add_argument("raw")
+        command.add_argument("--node", required=True)
+        command.add_argument("--ready", required=True, help="the READY vector")
+        command.add_argument("--supply", required=True,
+                             help="the supply vector READY is read against")
+        command.add_argument("--tail", type=float, required=True,
+                             help="window for the final value, s")
+        command.add_argument("--floor", type=float, default=0.1, help="lowest READY read as high, V")
+
     command = commands.add_parser("ready", help="READY against the settling band of a node")
-    command.add_argument("raw")
-    command.add_argument("--node", required=True)
-    command.add_argument("--ready", required=True, help="the READY vector")
-    command.add_argument("--supply", required=True, help="the supply vector READY is read against")
+    ready_arguments(command)
     command.add_argument("--band", type=float, required=True, help="settling band, relative")
-    command.add_argument("--tail", type=float, required=True, help="window for the final value, s")
     command.add_argument("--origin", type=float, default=0.0, help="time that ready_us counts from, s")
-    command.add_argument("--floor", type=float, default=0.1, help="lowest READY read as high, V")
     command.set_defaults(run=lambda args: ready_check(
         args.raw, args.node, args.ready, args.supply, args.band, args.tail, args.origin, args.floor))
 
     command = commands.add_parser("final", help="a node's final value and READY at the end")
-    command.add_argument("raw")
-    command.add_argument("--node", required=True)
-    command.add_argument("--ready", required=True, help="the READY vector")
-    command.add_argument("--supply", required=True, help="the supply vector READY is read against")
-    command.add_argument("--tail", type=float, required=True, help="window for the final value, s")
-    command.add_argument("--floor", type=float, default=0.1, help="lowest READY read as high, V")
+    ready_arguments(command)
     command.set_defaults(run=lambda args: final_state(
         args.raw, args.node, args.ready, args.supply, args.tail, args.floor))
 

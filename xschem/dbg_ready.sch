@@ -880,21 +880,19 @@ pl at 0.88 of p;
 rq1 in two halves, so
 the dc operating point
 converges (design notes)} 1660 -205 0 0 0.2 0.2 {}
-T {trip 10 to 90 mV above
-the supply vref needs:
+T {trip 3 to 84 mV above
+the supply vref needs,
+18 mV or more below 1.08 V:
 pl plus a pmos threshold
 in weak inversion;
 1.6/20 um keeps its gate
 small on pl} 2060 -200 0 0 0.2 0.2 {}
 T {su high once vdd
 clears the trip} 2060 -110 0 0 0.2 0.2 {}
-T {second copy
-as the pull-down;
-3/42 um, so that its
-mismatch moves the
-trip by about 1 mV;
-w/l 1/14 for the dc
-operating point} 2070 300 0 0 0.2 0.2 {}
+T {second copy, pull-down;
+3/42 um: 1 mV of trip
+mismatch; w/l 1/14
+for the dc op point} 2070 285 0 0 0.2 0.2 {}
 T {copy of core b's
 current} 2460 -200 0 0 0.2 0.2 {}
 T {core b's current above

@@ -3,8 +3,8 @@
 .include spice/durabandgap.spice
 .option method=gear reltol=1e-3 klu
 
-* down from 1.12 V to 0.8 V at 0.0625 mV/us, from an ideal source: slow against the 10 us
-* time constant of su, so the trip reads within about 1 mV of its static value
+* down from 1.12 V to 0.8 V at 0.0625 mV/us, from an ideal source: the trip lags a falling
+* supply by about 10 us, under 1 mV at this rate (design notes, eighth cut)
 .param vtop = 1.12 tend = {(vtop - 0.8) * 16m}
 vsupply vdd 0 pwl(0 {vtop} {tend} 0.8)
 cload vref 0 2p

@@ -60,9 +60,9 @@ READY, and read READY low as "VREF not valid" rather than as a supply fault.
 ## Results
 
 The figures of the table below come from one run of `signoff run
-signoff/durabandgap.toml`, on 8 cores in a work tree at the commit "dbg_ready:
-supply trip below 1.08 V at every corner and crossing from -40 to 125 C"
-(c49b215), which ended with `SIGNOFF PASS`, all 22 items of its spec check and
+signoff/durabandgap.toml`, on 4 cores in a work tree at the commit "dbg_ready:
+the supply trip's margin below 1.08 V covers its mismatch spread" (5ed512d),
+which ended with `SIGNOFF PASS`, all 22 items of its spec check and
 its three planted circuit faults passing. The rows simulated dbg_core extracted from its layout
 by Magic and the amplifiers, start-ups, bias and dbg_ready as schematics
 (signoff labels such figures "on the schematic" because not every block is
@@ -78,28 +78,30 @@ sets them. The [datasheet](doc/datasheet.rst) is generated from the same run.
 | VREF at 27 C | 533.5 to 566.5 mV | 550.7 | 554.3 | 548.7 | met |
 | mismatch sigma/mean, 50 seeds | at most 3 % | 1.98 % | | | met |
 | line, 1.08 to 1.32 V, -40 / 125 C | at most 3 mV | 0.32 / 0.11 | 0.40 / 0.21 | 0.21 / 0.03 | met |
-| PSRR at 10 kHz, 1.08 V | at least 35 dB | 47.0 | 47.8 | 46.8 | met |
+| PSRR at 10 kHz, 1.08 V | at least 35 dB | 47.2 | 47.3 | 46.8 | met |
 | supply current, 1.2 V, 27 C | at most 60 uA | 49.8 | | | met |
-| settling after a 10 us ramp to 1.08 V | at most 50 us | 37.1 | 42.8 | 38.5 | met |
-| settling after a 1 ms ramp to 1.08 V | at most 1050 us | 933 | 998 | 832 | met |
+| settling after a 10 us ramp to 1.08 V | at most 50 us | 36.8 | 40.7 | 38.5 | met |
+| settling after a 1 ms ramp to 1.08 V | at most 1050 us | 925 | 990 | 827 | met |
 | VREF after a 10 us ramp | 528 to 572 mV | 550.7 | 553.7 | 548.5 | met |
 | phase margin, loop A / loop B | at least 45 deg | 75.4 / 78.7 | 77.8 / 80.9 | 72.0 / 76.7 | met |
 | model against transistors, -40 to 125 C | at most 3 mV | 0.95 | 0.92 | 0.98 | met |
 | box TC at typ (stretch) | at most 12 ppm/C | 3.62 | | | met |
-| noise, 10 Hz to 100 kHz (stretch) | at most 400 uVrms | 885 | 871 | 889 | missed |
+| noise, 10 Hz to 100 kHz (stretch) | at most 400 uVrms | 904 | 901 | 912 | missed |
 | box TC at typ, bows cancelled (project's own) | at most 5 ppm/C | 3.62 | | | met |
 | VREF's bow after its best line at typ (project's own) | at most 0.2 mV | 0.180 | | | met |
-| VREF peak, 10 us ramp to 1.08 V (project's own) | at most 572 mV | 552.5 | 555.4 | 548.7 | met |
-| VREF peak, 1 ms ramp to 1.08 V (project's own) | at most 572 mV | 552.6 | 555.2 | 549.7 | met |
+| VREF peak, 10 us ramp to 1.08 V (project's own) | at most 572 mV | 552.5 | 555.5 | 548.7 | met |
+| VREF peak, 1 ms ramp to 1.08 V (project's own) | at most 572 mV | 552.5 | 555.2 | 549.5 | met |
 | VREF peak, dip to 0.5 V for 20 us (project's own) | at most 572 mV | 552.1 | 555.4 | 549.6 | met |
-| READY after a 10 us ramp, from its start (project's own) | at most 50 us | 38.6 | 45.5 | 39.2 | met |
+| READY after a 10 us ramp, from its start (project's own) | at most 50 us | 38.4 | 43.4 | 39.2 | met |
 | READY high with VREF outside 1 %, 10 us / 1 ms ramp / dip (project's own) | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | met |
 
 The configuration `signoff/durabandgap_crossing.toml` holds the crossing of
 slow MOS, slow junctions and fast rppd at 27 C, where the supply trip of the
-sixth cut lay above 1.08 V; in a run of the same commit it ended with
-`SIGNOFF PASS`: VREF 557.1 mV and READY high 38.1 us after a 10 us ramp to
-1.08 V.
+sixth cut lay above 1.08 V, and at -40 C, where the trip lies closest to
+1.08 V, with 16 fixed-seed mismatch samples there. In a run of the same commit
+it ended with `SIGNOFF PASS`: VREF 557.1 and 555.7 mV and READY high 37.8 and
+39.0 us after a 10 us ramp to 1.08 V at 27 and -40 C, and VREF 536.1 to
+577.5 mV with READY high in every sample.
 
 The psrr and noise benches take their operating point from a short transient
 with a 10 us supply ramp, which signoff notes as ngspice's transient fallback
@@ -114,7 +116,7 @@ extraction, its row (VREF at 27 C on the extracted core at the three corners)
 and its planted layout fault. It measures 524.2 by 373.6 um (195860 um2), and
 the rule script, run by `make test` on it, finds all 764 N+ areas within
 13.5 um of one of 750 contacted substrate ties. The three planted circuit
-faults are caught in the run of c49b215: the bias pair's NMOS cascode gated
+faults are caught in the run of 5ed512d: the bias pair's NMOS cascode gated
 from VDD by the row psrr, an amplifier load one micron too wide by the row
 vref, and the ready timer's capacitor at a ninth of its area by the row
 ready_valid_10us.
@@ -140,12 +142,13 @@ Its noise figure is an estimate and reads about twice the circuit's .noise.
 VREF no longer overshoots: on ramps of 1 us and 10 ms, a dip to 0.8 V, a
 rest at 0.7 V for 500 us and a slow fall (design runs on the schematic) it
 stays within 1.3 mV of its final value and READY is never high with VREF out of
-1 % (sixth cut). The supply trip lies 9.5 to 91 mV above the supply at which
-VREF is within 1 % and at least 10.4 mV below 1.08 V at every corner and
-crossing at -40, -10, 27, 60 and 125 C (trip_fall and supply_free design runs,
-seventh cut). READY rises about 0.8 us before VREF settles on a 10 us ramp at
+1 % (sixth cut). The supply trip lies 2.7 to 84 mV above the supply at which
+VREF is within 1 % and at least 17.8 mV below 1.08 V at every corner and
+crossing at -40, -10, 27, 60 and 125 C; where it lies closest to 1.08 V its
+mismatch spread is 3.3 mV sigma (trip_fall, trip_spread and supply_free design
+runs, eighth cut). READY rises about 0.8 us before VREF settles on a 10 us ramp at
 two crossings (sf_hot, fs_hot), and on a 1 ms ramp it glitches high at 0.84 to
-0.90 V at fast MOS when cold and at fs at -10 C. Box TC exceeds 25 ppm/C at
+0.90 V at fast MOS when cold and at fs at -10 C (seventh cut). Box TC exceeds 25 ppm/C at
 three of the ten corner crossings, and PSRR at 1.08 V misses 35 dB at one of
 them (32.6 dB at ss_cold_hbtwcs_resbcs), all design runs on the schematic. These
 are listed, with their reasons, in [signoff/pending](signoff/pending). The
