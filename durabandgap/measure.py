@@ -208,6 +208,11 @@ def settling(path, node, ramp, low, high, band, tail):
     }
 
 
+def ready_high(flag, rail, floor):
+    """READY high: above half the supply and above the floor, as a CMOS input reads it."""
+    return (flag > 0.5 * rail) & (flag > floor)
+
+
 def ready_check(path, node, ready, supply, band, tail, origin, floor):
     """READY against VREF: when it last rises, and how often it is high with VREF out of band."""
     if not (tail > 0 and band > 0 and floor >= 0):
@@ -221,8 +226,7 @@ def ready_check(path, node, ready, supply, band, tail, origin, floor):
     final = window_mean(time, values, time[-1] - tail)
     figures = {}
 
-    # high: above half the supply and above the floor, as a CMOS input reads it
-    high = (flag > 0.5 * rail) & (flag > floor)
+    high = ready_high(flag, rail, floor)
     outside = np.abs(values - final) > band * abs(final)
     wrong = high & outside
     figures["ready_out_count"] = float(np.count_nonzero(wrong[1:] & ~wrong[:-1]) + wrong[0])
@@ -247,7 +251,7 @@ def final_state(path, node, ready, supply, tail, floor):
     if time[-1] <= tail:
         raise MeasureError(f"{path}: run ends at {time[-1] * 1e6:g} us, before the tail")
     start = time[-1] - tail
-    high = (flag > 0.5 * rail) & (flag > floor)
+    high = ready_high(flag, rail, floor)
     return {"vref_mv": window_mean(time, values, start) * 1e3,
             "ready_end": float(bool(np.all(high[time >= start])))}
 
