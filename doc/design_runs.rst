@@ -2437,8 +2437,11 @@ seventh cut. The run at ss_cold_hbtbcs_reswcs stopped with "Timestep too small" 
 a junction of core A, after both start-ups had let go, and was not repeated; the seventh cut's
 run there finished (VREF 549.25 mV, READY at 45.31 us).
 
-The 1 ms ramp of the trip bench (READY's supply on a slow rise), the TC and PSRR crossings and
-the noise_parts and iq runs were not rerun on this cut, for lack of time. The cut moved no
+The TC of the three crossings that exceed 25 ppm/C and the PSRR at ss_cold_hbtwcs_resbcs were
+rerun on this cut (tc and psrr, --out build/design/runs8/tc_check and psrr_check): 33.40,
+32.38 and 36.54 ppm/C and 32.66 dB, as on the seventh cut. The 1 ms ramp of the trip bench
+(READY's supply on a slow rise), the other TC and PSRR crossings and the noise_parts and iq
+runs were not rerun on this cut, for lack of time. The cut moved no
 device that loads the cores (MQP, MQ2 and MEP on GB and the window pairs on A1 to B2 are as
 before). READY's supply on a 1 ms ramp follows the trip, which lies about 9 mV lower at
 ss_cold_hbtwcs_resbcs, so the seventh cut's 1 ms table is not a figure of this cut.
