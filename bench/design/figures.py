@@ -313,6 +313,27 @@ def trip_fall(folder):
             "trip_below_1v08_mv": (1.08 - supply[fired[0]]) * 1e3}
 
 
+def core_check(folder):
+    """Margin of dbg_ready's check that core B runs at its own current: how far p falls below
+    its running value (the operating point, with no shift) before the check's inverter output
+    pe falls to 0.9 of the supply, as a current from p into pl rises slowly from -100 nA."""
+    time, (supply, p, pe) = read(folder / "core_check.raw", "v(vdd)", "v(xdut.xready.p)",
+                                 "v(xdut.xready.pe)")
+    # the rising part of the shift of core_check.cir, from 100 us
+    rising = time >= 100e-6
+    edge = 0.9 * supply
+    if pe[rising][0] < edge[rising][0]:
+        raise SystemExit("core_check: pe is low with p about 46 mV above its running value")
+    low = np.flatnonzero(rising & (pe < edge))
+    if not low.size:
+        raise SystemExit("core_check: pe does not fall on the shift to 400 nA")
+    k = low[0]
+    share = (pe[k - 1] - edge[k - 1]) / (pe[k - 1] - pe[k] - (edge[k - 1] - edge[k]))
+    p_flip = p[k - 1] + share * (p[k] - p[k - 1])
+    return {"p_run": p[0], "p_flip": p_flip, "margin_mv": (p[0] - p_flip) * 1e3,
+            "pe_run": pe[0]}
+
+
 if __name__ == "__main__":
     command, folder = sys.argv[1], Path(sys.argv[2])
-    emit({"cores": cores, "fit": fit, "noise": noise, "headroom": headroom, "copies": copies, "supply": supply, "supply_free": supply_free, "trip_fall": trip_fall}[command](folder))
+    emit({"cores": cores, "fit": fit, "noise": noise, "headroom": headroom, "copies": copies, "supply": supply, "supply_free": supply_free, "trip_fall": trip_fall, "core_check": core_check}[command](folder))
