@@ -10,9 +10,9 @@
 .nodeset v(xdut.xready.da1)={vdd-0.356-1.10e-3*ns_dt} v(xdut.xready.da2)={vdd-0.356-1.10e-3*ns_dt} v(xdut.xready.db1)={vdd-0.357-1.10e-3*ns_dt} v(xdut.xready.db2)={vdd-0.357-1.10e-3*ns_dt} v(xdut.xready.g)={vdd-0.415-0.98e-3*ns_dt}
 .nodeset v(xdut.xready.hold)={0.000+0.01e-3*ns_dt} v(xdut.xready.ka1)={vdd-0.171+2.88e-3*ns_dt} v(xdut.xready.ka1b)={0.005+0.11e-3*ns_dt} v(xdut.xready.ka2)={vdd-0.170+2.86e-3*ns_dt} v(xdut.xready.ka2b)={0.005+0.11e-3*ns_dt}
 .nodeset v(xdut.xready.kb1)={vdd-0.167+2.81e-3*ns_dt} v(xdut.xready.kb1b)={0.004+0.10e-3*ns_dt} v(xdut.xready.kb2)={vdd-0.166+2.79e-3*ns_dt} v(xdut.xready.kb2b)={0.004+0.10e-3*ns_dt} v(xdut.xready.kn)={0.254-0.91e-3*ns_dt}
-.nodeset v(xdut.xready.nb)={0.199-0.85e-3*ns_dt} v(xdut.xready.nokb)={0.000+0.00e-3*ns_dt} v(xdut.xready.nq)={0.228-1.00e-3*ns_dt} v(xdut.xready.ok)={vdd-0.015+0.33e-3*ns_dt} v(xdut.xready.p)={0.663-0.06e-3*ns_dt}
+.nodeset v(xdut.xready.nb)={0.199-0.85e-3*ns_dt} v(xdut.xready.nokb)={0.000+0.00e-3*ns_dt} v(xdut.xready.nq)={0.228-1.00e-3*ns_dt} v(xdut.xready.ok)={vdd-0.015+0.33e-3*ns_dt} v(xdut.xready.p)={0.618-0.05e-3*ns_dt}
 .nodeset v(xdut.xready.pe)={vdd-0.017+0.38e-3*ns_dt} v(xdut.xready.peb)={0.000+0.00e-3*ns_dt} v(xdut.xready.pl)={0.543-0.04e-3*ns_dt} v(xdut.xready.rn)={0.000+0.01e-3*ns_dt} v(xdut.xready.rw)={vdd-0.019+0.42e-3*ns_dt}
 .nodeset v(xdut.xready.rwb)={0.000+0.00e-3*ns_dt} v(xdut.xready.su)={vdd-0.158+0.01e-3*ns_dt} v(xdut.xready.sub)={0.000+0.01e-3*ns_dt} v(xdut.xready.t1)={vdd-0.012+0.25e-3*ns_dt} v(xdut.xready.t2)={vdd-0.012+0.25e-3*ns_dt}
 .nodeset v(xdut.xready.ta)={0.478-0.12e-3*ns_dt} v(xdut.xready.tb)={0.524-0.03e-3*ns_dt} v(xdut.xready.x)={0.048+0.05e-3*ns_dt} v(xdut.xready.xb)={vdd-0.003+0.05e-3*ns_dt} v(xdut.xready.xd)={0.000+0.00e-3*ns_dt}
-.nodeset v(xdut.xready.xe)={0.000+0.00e-3*ns_dt} v(xdut.xready.y)={0.130+0.82e-3*ns_dt}
+.nodeset v(xdut.xready.xe)={0.000+0.00e-3*ns_dt} v(xdut.xready.y)={0.154+0.88e-3*ns_dt}
 .nodeset v(ready)={vdd}

@@ -831,6 +831,64 @@ The noise bench read 904, 901 and 912 uVrms at typ, slow_cold and fast_hot in
 the signoff run of 5ed512d, against 885, 871 and 889 uVrms on the seventh cut.
 The cut changed no device on the cores' nodes; the cause was not looked for.
 
+Ninth cut: core B's current check (not kept)
+---------------------------------------------
+
+Reference held when hot with fast passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The check that core B runs at its own current compares p, MQP's copy of
+core B's current through the whole rppd chain, with the gate voltage at which
+ME (0.5/128 um) sinks MEP's copy of the same current. The eighth cut shortened
+the whole chain, from 7500 to 7372 um, to lower the trip's tap pl, and p fell
+with it by 1.7 %. ME's gate voltage at MEP's current is highest with slow MOS,
+fast rppd (more current) and 125 C: at ss with res, cap and hbt bcs, 125 C it
+is 0.631 V against p at 0.610 V (core_check, -21.4 mV of margin). pe stays
+low, and VREF stays held at 30.5 mV after a 10 us ramp to 1.08 V on the
+extracted core (rows function_crossing_hot and ready_end_crossing_hot, signoff
+sim), and in 15 of 16 mismatch samples. The eighth cut's runs read the supply
+trip alone, from a running state, and its 10 us crossings put slow MOS with
+fast rppd only at -40 C.
+
+Attempts. Each lengthened RQ1A and RQ1B and left RQ2 at 6478 um, so that p
+rises and pl, with the supply trip, stays (MQP is a current source).
+
+- Halves of 660 um: 13.4 mV of margin at that crossing with a mismatch sigma
+  of 3.9 mV, 3.4 sigma.
+- Halves of 730 um (commit b9353eb): 24.7 mV or more at every corner and
+  crossing from -40 to 125 C, 6.2 sigma of a 3.99 mV spread where least, and
+  the rows at the crossing passed on the extracted core (Design runs, Ninth
+  cut). But in the signoff run of that commit the DC operating point of the tc
+  bench at slow_cold failed (gmin and source stepping), and ngspice's transient
+  fallback landed in the held state (VREF 1.5 mV at -40 C, tc 7162 ppm/C); the
+  model bench's at fast_hot failed the same way, and the run was stopped.
+- Halves of 740 um: 26.4 mV at that crossing, sigma 4.0 mV; tc, line and model
+  converged at the three corners, but the stab bench's operating point at
+  fast_hot failed and its transient fallback ran on past 13 minutes.
+
+Single operating points at fast_hot (stab, 1.32 V, 125 C) with halves of 725,
+735, 745, 750, 755 and 765 um did not converge within 4 to 10 minutes either;
+the dependence on the netlist is the one of DC operating point at fast_hot and
+of the eighth cut's MQN and MDN attempts. The circuit stays at the eighth cut,
+and the rows are listed in signoff/pending. The next step is a bench whose
+operating point does not hang on the netlist (for stab, its four AC runs from
+one operating point reached by a supply ramp) before RQ1 is lengthened again.
+
+The core_check bench
+~~~~~~~~~~~~~~~~~~~~
+
+A DC sweep of a sink at p found no operating point at 125 C at two corners,
+and ran in gmin stepping for more than 20 minutes at four others. A transient
+with a sink at p lowered pl with it; runs with a 90 mV rise of p at the start,
+for a negative margin, stopped with "Timestep too small" at 43 to 78 us at ss
+when cold, and runs that stopped only once pe was below 0.1 or 0.5 V stopped on
+a time step as pe fell, in 24 of 60 runs in all. The bench now drives a current
+from p into pl, which moves p and leaves pl within a few millivolts, and stops
+once pe is below 0.95 V; all 60 runs with RQ1 halves of 730 um finished. It
+ramps p at about 0.17 mV/us on the eighth cut (0.28 mV/us with 730 um halves);
+an earlier form that ramped p at 0.22 mV/us read about 1 mV more margin than a
+DC sweep, where one ran (ss with fast passives, 125 C, eighth cut).
+
 Misses recorded
 ---------------
 

@@ -446,3 +446,8 @@ plans; the sixth cut answers them.
      - high
      - MQN and MDN 3/42 um, pl 9 mV lower: trip spread 3.3 mV sigma.
      - Rows function_crossing_mismatch and ready_end_crossing_mismatch.
+   * - Filed later: at ss with every passive fast, 125 C, VREF stays held at 30 mV.
+     - high
+     - Not mended: longer RQ1 gave 24.7 mV of margin but broke DC operating points; listed in
+       signoff/pending.
+     - Rows function_crossing_hot and ready_end_crossing_hot; core_check design run.

@@ -2445,3 +2445,350 @@ runs were not rerun on this cut, for lack of time. The cut moved no
 device that loads the cores (MQP, MQ2 and MEP on GB and the window pairs on A1 to B2 are as
 before). READY's supply on a 1 ms ramp follows the trip, which lies about 9 mV lower at
 ss_cold_hbtwcs_resbcs, so the seventh cut's 1 ms table is not a figure of this cut.
+
+Ninth cut: core B's current check (not kept)
+--------------------------------------------
+
+These runs are of commit b9353eb (an attempt at the ninth cut of dbg_ready: RQ1 halves 730 um),
+which was reverted because DC operating points of the tc and model benches failed with it
+(Design notes, Ninth cut); they are kept as the record of that attempt and are not figures of
+the circuit as it stands, which is the eighth cut. They ran on the schematic netlists in
+``build/netlist``, through ``bench/design/design.toml``, whose corner
+ss_hot_fast_passives is ss_cold_fast_passives at 125 C, unless a run names
+``signoff/durabandgap_crossing.toml``, whose runs take dbg_core extracted. Each command below
+was run once. core_check reads how far p falls from its running value, as a slow current from
+p into pl lowers it, before pe has fallen to 0.9 of the supply (``bench/design/core_check.cir``,
+Design notes, Ninth cut). core_check_spread is the same bench in 16 fixed-seed mismatch samples
+at ss_hot_fast_passives, where the margin is least; trip_fall and trip_spread are as on the
+eighth cut.
+
+.. code-block:: sh
+
+   T=bench/design/design.toml
+   C=signoff/durabandgap_crossing.toml
+   A=typ,slow_cold,fast_hot,ff_hot_low_supply,ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs,ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,fs_cold,ss_hbtwcs_resbcs_27
+   X=ss_cold_hbtwcs_resbcs,ss_cold_hbtbcs_reswcs,ff_hot_low_supply,ff_hot_hbtwcs_resbcs,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_fast_passives
+   signoff sim $T core_check --corner $A --at temp=-40,-10,27,60,125 --samples 0 -j 5 --schematic --out build/design/runs9/core_check
+   signoff sim $T core_check --corner ss_hot_fast_passives --samples 16 -j 4 --schematic --out build/design/runs9/core_check_spread
+   signoff sim $T trip_fall --corner $A --at temp=-40,-10,27,60,125 --samples 0 -j 4 --schematic --out build/design/runs9/trip_fall
+   signoff sim $T trip_fall --corner ss_cold_hbtwcs_resbcs --samples 16 -j 3 --schematic --out build/design/runs9/trip_spread
+   signoff sim $C startup_end --corner ss_hot_fast_passives --at vdd=1.14 --at tramp=1e-5,1e-3 --samples 0 -j 1 --out build/design/runs9/hot_ramps
+   signoff sim $C startup_end --corner ss_hot_fast_passives --at vdd=1.08 --at tramp=1e-3 --samples 0 -j 1 --out build/design/runs9/hot_ramp_1ms
+   signoff sim $T startup_ready --corner $X --at tramp=1e-5 -j 3 --schematic --out build/design/runs9/ramp_10us_crossings
+
+.. list-table:: Margin of the check that core B runs at its own current, in mV (p at the running point in V); core_check
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - -10 C
+     - 27 C
+     - 60 C
+     - 125 C
+   * - typ
+     - 166.2 (0.6671)
+     - 157.2 (0.6655)
+     - 144.2 (0.6633)
+     - 130.8 (0.6613)
+     - 94.1 (0.6570)
+   * - slow_cold
+     - 147.3 (0.6671)
+     - 140.5 (0.6665)
+     - 130.2 (0.6656)
+     - 119.3 (0.6647)
+     - 87.8 (0.6624)
+   * - fast_hot
+     - 182.3 (0.6673)
+     - 170.4 (0.6642)
+     - 153.5 (0.6603)
+     - 136.3 (0.6569)
+     - 88.2 (0.6499)
+   * - ff_hot_low_supply
+     - 178.3 (0.6640)
+     - 165.8 (0.6608)
+     - 147.3 (0.6568)
+     - 125.6 (0.6533)
+     - 54.0 (0.6458)
+   * - ss_cold_hbtwcs_resbcs
+     - 118.0 (0.6687)
+     - 108.5 (0.6686)
+     - 94.3 (0.6685)
+     - 78.8 (0.6682)
+     - 30.5 (0.6671)
+   * - ss_cold_hbtbcs_reswcs
+     - 142.2 (0.6604)
+     - 134.9 (0.6590)
+     - 124.0 (0.6571)
+     - 112.7 (0.6552)
+     - 81.1 (0.6509)
+   * - ff_hot_hbtwcs_resbcs
+     - 183.0 (0.6703)
+     - 170.9 (0.6678)
+     - 152.7 (0.6648)
+     - 130.8 (0.6620)
+     - 57.6 (0.6560)
+   * - ss_cold_fast_passives
+     - 112.9 (0.6620)
+     - 103.0 (0.6612)
+     - 88.3 (0.6599)
+     - 72.6 (0.6587)
+     - 24.7 (0.6556)
+   * - ff_hot_slow_passives
+     - 214.8 (0.6713)
+     - 205.2 (0.6679)
+     - 191.7 (0.6636)
+     - 178.2 (0.6598)
+     - 143.6 (0.6519)
+   * - sf_cold
+     - 150.1 (0.6705)
+     - 141.1 (0.6691)
+     - 128.0 (0.6673)
+     - 114.4 (0.6656)
+     - 75.3 (0.6618)
+   * - fs_cold
+     - 178.7 (0.6614)
+     - 169.2 (0.6595)
+     - 154.9 (0.6570)
+     - 138.5 (0.6546)
+     - 83.0 (0.6492)
+   * - ss_hbtwcs_resbcs_27
+     - 118.0 (0.6687)
+     - 108.5 (0.6686)
+     - 94.3 (0.6685)
+     - 78.8 (0.6682)
+     - 30.5 (0.6671)
+
+The margin is 24.7 mV or more at every corner and temperature. It is least with slow MOS and
+fast rppd at 125 C: 24.7 mV at ss_cold_fast_passives (every passive fast) and 30.5 mV at
+ss_cold_hbtwcs_resbcs and ss_hbtwcs_resbcs_27; with fast MOS it is 54.0 mV or more. On the eighth cut, the circuit as it stands, the same bench read -21.4 mV at
+ss_cold_fast_passives and 49.1 mV at typ, both at 125 C (``--corner ss_hot_fast_passives,typ
+--at temp=125 --samples 0``, a scratch folder); with RQ1 halves of 740 um, 26.4 mV at
+ss_hot_fast_passives with a mismatch sigma of 4.00 mV in 16 samples (scratch folders).
+
+.. list-table:: Margin of the check in 16 fixed-seed mismatch samples at ss_hot_fast_passives (core_check_spread)
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Lowest
+     - Highest
+   * - margin (mV)
+     - 23.95
+     - 3.99
+     - 16.66
+     - 30.57
+   * - p at the running point (V)
+     - 0.6539
+     - 0.0052
+     - 0.6446
+     - 0.6622
+   * - p where pe has lost a tenth of the supply (V)
+     - 0.6300
+     - 0.0036
+     - 0.6234
+     - 0.6374
+
+The nominal margin there, 24.7 mV, is 6.2 sigma of its spread, and the least sample keeps
+16.7 mV.
+
+.. list-table:: Supply trip on a fall at 0.0625 mV/us, in V (within-1 % supply, trip above it in mV, trip below 1.08 V in mV); trip_fall and the eighth cut's supply_free
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - -10 C
+     - 27 C
+     - 60 C
+     - 125 C
+   * - typ
+     - 1.0073 (0.9987, +8.6, 72.7)
+     - 0.9959 (0.9776, +18.3, 84.1)
+     - 0.9788 (0.9493, +29.5, 101.2)
+     - 0.9607 (0.9223, +38.3, 119.4)
+     - 0.9185 (0.8726, +45.9, 161.5)
+   * - slow_cold
+     - 1.0481 (1.0323, +15.8, 31.9)
+     - 1.0379 (1.0130, +24.9, 42.1)
+     - 1.0220 (0.9866, +35.4, 58.0)
+     - 1.0049 (0.9611, +43.8, 75.1)
+     - 0.9637 (0.9080, +55.7, 116.3)
+   * - fast_hot
+     - 0.9648 (0.9589, +5.9, 115.2)
+     - 0.9520 (0.9332, +18.8, 128.0)
+     - 0.9332 (0.8994, +33.8, 146.8)
+     - 0.9136 (0.8710, +42.6, 166.4)
+     - 0.8702 (0.8458, +24.4, 209.8)
+   * - ff_hot_low_supply
+     - 0.9648 (0.9602, +4.6, 115.2)
+     - 0.9520 (0.9349, +17.1, 128.0)
+     - 0.9332 (0.9018, +31.4, 146.8)
+     - 0.9136 (0.8734, +40.3, 166.4)
+     - 0.8702 (0.8459, +24.3, 209.8)
+   * - ss_cold_hbtwcs_resbcs
+     - 1.0614 (1.0432, +18.2, 18.6)
+     - 1.0527 (1.0260, +26.7, 27.3)
+     - 1.0387 (1.0019, +36.8, 41.3)
+     - 1.0232 (0.9780, +45.2, 56.8)
+     - 0.9848 (0.9226, +62.2, 95.2)
+   * - ss_cold_hbtbcs_reswcs
+     - 1.0418 (1.0226, +19.2, 38.2)
+     - 1.0308 (1.0021, +28.7, 49.2)
+     - 1.0139 (0.9744, +39.5, 66.1)
+     - 0.9959 (0.9475, +48.4, 84.1)
+     - 0.9528 (0.8915, +61.3, 127.2)
+   * - ff_hot_hbtwcs_resbcs
+     - 0.9711 (0.9688, +2.3, 108.9)
+     - 0.9589 (0.9436, +15.3, 121.1)
+     - 0.9410 (0.9094, +31.6, 139.0)
+     - 0.9222 (0.8816, +40.6, 157.8)
+     - 0.8803 (0.8595, +20.8, 199.7)
+   * - ss_cold_fast_passives
+     - 1.0551 (1.0340, +21.1, 24.9)
+     - 1.0456 (1.0153, +30.3, 34.4)
+     - 1.0306 (0.9895, +41.1, 49.4)
+     - 1.0141 (0.9638, +50.3, 65.9)
+     - 0.9737 (0.9004, +73.3, 106.3)
+   * - ff_hot_slow_passives
+     - 0.9569 (0.9533, +3.6, 123.1)
+     - 0.9427 (0.9211, +21.6, 137.3)
+     - 0.9225 (0.8575, +65.0, 157.5)
+     - 0.9017 (0.8227, +79.0, 178.3)
+     - 0.8567 (0.8397, +17.0, 223.4)
+   * - sf_cold
+     - 0.9860 (0.9688, +17.2, 94.0)
+     - 0.9749 (0.9481, +26.8, 105.1)
+     - 0.9579 (0.9197, +38.2, 122.1)
+     - 0.9399 (0.8913, +48.6, 140.1)
+     - 0.8966 (0.8394, +57.2, 183.4)
+   * - fs_cold
+     - 1.0279 (1.0268, +1.1, 52.1)
+     - 1.0161 (1.0050, +11.1, 63.9)
+     - 0.9986 (0.9752, +23.4, 81.4)
+     - 0.9802 (0.9473, +32.9, 99.8)
+     - 0.9389 (0.8974, +41.5, 141.1)
+   * - ss_hbtwcs_resbcs_27
+     - 1.0614 (1.0433, +18.1, 18.6)
+     - 1.0527 (1.0261, +26.6, 27.3)
+     - 1.0387 (1.0020, +36.7, 41.3)
+     - 1.0232 (0.9780, +45.2, 56.8)
+     - 0.9848 (0.9225, +62.3, 95.2)
+
+The trip lies 0.7 to 7.2 mV lower than on the eighth cut. The only change on its path is
+MQP's drain, which sits about 45 mV higher with the longer RQ1, so MQP's current, and pl with
+it, falls a little (not measured apart). It lies 1.1 mV
+(fs_cold, -40 C) to 79.0 mV above the within-1 % supply, and 18.6 mV (ss_cold_hbtwcs_resbcs
+and ss_hbtwcs_resbcs_27, -40 C) or more below 1.08 V, against 2.7 and 17.8 mV on the eighth
+cut.
+
+.. list-table:: Supply trip in 16 fixed-seed mismatch samples at ss_cold_hbtwcs_resbcs, -40 C, fall at 0.0625 mV/us (trip_spread)
+   :header-rows: 1
+
+   * - Figure
+     - Mean (V)
+     - Sigma (mV)
+     - Lowest (V)
+     - Highest (V)
+   * - trip (sub leaves VSS)
+     - 1.0603
+     - 3.27
+     - 1.0534
+     - 1.0657
+   * - su at half the supply
+     - 1.0622
+     - 3.29
+     - 1.0553
+     - 1.0677
+
+The margin of 18.6 mV below 1.08 V is 5.7 sigma of the trip's spread, and the highest sample
+lies 14.3 mV below 1.08 V.
+
+At the crossing of the rows function_crossing_hot and ready_end_crossing_hot (dbg_core
+extracted), with RQ1 halves of 730 um, VREF ends at 548.92 mV with READY high after a 10 us
+ramp to 1.08 V (signoff sim of startup and startup_end before the commit, the same circuit), at 548.83 mV after ramps of
+10 us and 1 ms to 1.14 V (hot_ramps), and at 548.92 mV after a 1 ms ramp to 1.08 V
+(hot_ramp_1ms), READY high in each. In the 10 us run to 1.08 V READY rose 0.01 us before
+VREF entered its 1 % band. In its 16 mismatch samples VREF ends
+at 520.2 to 574.3 mV, READY high in each.
+
+.. list-table:: 10 us ramp to the corner's supply at the eleven crossings (startup_ready, --at tramp=1e-5)
+   :header-rows: 1
+
+   * - Corner
+     - VREF (mV)
+     - VREF peak (mV)
+     - Settling (us)
+     - READY (us)
+     - Count
+   * - ss_cold_hbtwcs_resbcs
+     - 555.71
+     - 556.95
+     - 38.18
+     - 40.45
+     - 0
+   * - ss_cold_hbtbcs_reswcs
+     - 548.03
+     - 549.42
+     - 39.83
+     - 42.77
+     - 0
+   * - ff_hot_low_supply
+     - 548.48
+     - 548.77
+     - 38.41
+     - 38.93
+     - 0
+   * - ff_hot_hbtwcs_resbcs
+     - 558.36
+     - 558.61
+     - 39.75
+     - 39.81
+     - 0
+   * - ss_cold_fast_passives
+     - 550.15
+     - 551.46
+     - 36.58
+     - 37.85
+     - 0
+   * - ff_hot_slow_passives
+     - 554.40
+     - 554.55
+     - 42.61
+     - 45.60
+     - 0
+   * - sf_cold
+     - 551.24
+     - 552.58
+     - 36.59
+     - 38.75
+     - 0
+   * - sf_hot
+     - 550.89
+     - 551.13
+     - 39.06
+     - 38.24
+     - 1
+   * - fs_cold
+     - 550.73
+     - 551.87
+     - 39.63
+     - 41.31
+     - 0
+   * - fs_hot
+     - 550.61
+     - 550.85
+     - 45.25
+     - 44.47
+     - 1
+   * - ss_hot_fast_passives
+     - 548.92
+     - 549.26
+     - 36.82
+     - 36.83
+     - 0
+
+Every crossing ends with VREF at 548.0 to 558.4 mV and READY high. READY rose 0.82 us (sf_hot)
+and 0.79 us (fs_hot) before VREF entered its 1 % band, as on the eighth cut. The run at
+ss_cold_hbtbcs_reswcs, which stopped on a time step on the eighth cut, finished. The TC and
+PSRR crossings, the noise_parts and iq runs and the 1 ms trip ramps were not run with this
+attempt.

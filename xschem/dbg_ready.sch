@@ -672,8 +672,8 @@ C {lab_wire.sym} 1250 60 0 0 {name=l22 lab=tb}
 C {lab_wire.sym} 970 20 3 0 {name=l23 lab=kb1}
 C {lab_wire.sym} 1610 20 3 1 {name=l24 lab=kb2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -260 0 0 {name=MQP model=sg13_lv_pmos spiceprefix=X w=4.2u l=14u ng=1 m=1}
-C {sg13g2_pr/rppd.sym} 1840 -150 0 0 {name=RQ1A model=rppd spiceprefix=X w=0.5u l=730u m=1 b=0 body=VSS value=""}
-C {sg13g2_pr/rppd.sym} 1840 -60 0 0 {name=RQ1B model=rppd spiceprefix=X w=0.5u l=730u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 1840 -150 0 0 {name=RQ1A model=rppd spiceprefix=X w=0.5u l=447u m=1 b=0 body=VSS value=""}
+C {sg13g2_pr/rppd.sym} 1840 -60 0 0 {name=RQ1B model=rppd spiceprefix=X w=0.5u l=447u m=1 b=0 body=VSS value=""}
 C {sg13g2_pr/rppd.sym} 1840 120 0 0 {name=RQ2 model=rppd spiceprefix=X w=0.5u l=6478u m=1 b=0 body=VSS value=""}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -260 0 0 {name=MD model=sg13_lv_pmos spiceprefix=X w=1.6u l=20u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 260 0 1 {name=MDN model=sg13_lv_nmos spiceprefix=X w=3u l=42u ng=1 m=1}
@@ -876,9 +876,7 @@ are within a few mV} 990 80 0 0 0.2 0.2 {}
 T {copy of core b's
 current into rppd;
 4.2/14 um for matching;
-pl at 0.82 of p;
-rq1 sets p: 25 mV or more
-above me's threshold;
+pl at 0.88 of p;
 rq1 in two halves, so
 the dc operating point
 converges (design notes)} 1660 -205 0 0 0.2 0.2 {}
@@ -897,10 +895,9 @@ mismatch; w/l 1/14
 for the dc op point} 2070 285 0 0 0.2 0.2 {}
 T {copy of core b's
 current} 2460 -200 0 0 0.2 0.2 {}
-T {core b runs at its own
-current: p above an nmos
-threshold; 6 sigma of
-margin at worst} 2460 140 0 0 0.2 0.2 {}
+T {core b's current above
+0.85 of its own:
+p above an nmos threshold} 2460 140 0 0 0.2 0.2 {}
 T {g holds vdd less a threshold;
 a fall faster than about
 50 mV/us trips x} 2900 -200 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ vsupply vdd 0 {vdd}
 cload vref 0 2p
 cready ready 0 50f
 xdut vdd 0 vref ready durabandgap
-* a current from p into the tap pl lowers p and leaves pl, and so the supply trip, as it is
-* (rq1 about 0.46 Mohm between them): none to 20 us, then -100 nA (p about 46 mV up) from 40 to
-* 100 us, then up to 400 nA at 0.4 nA/us (p down at about 0.2 mV/us)
+* a current from p into the tap pl lowers p and leaves pl, and so the supply trip, within a few
+* mV (rq1 about 0.44 Mohm between them): none to 20 us, then -100 nA (p about 44 mV up) from 40
+* to 100 us, then up to 400 nA at 0.4 nA/us (p down at about 0.17 mV/us)
 ishift xdut.xready.p xdut.xready.pl pwl(0 0 20u 0 40u -100n 100u -100n 1350u 400n)
 .include $ROOT/bench/nodesets.spice
 .tran 0.5u 1350u

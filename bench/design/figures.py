@@ -323,7 +323,7 @@ def core_check(folder):
     rising = time >= 100e-6
     edge = 0.9 * supply
     if pe[rising][0] < edge[rising][0]:
-        raise SystemExit("core_check: pe is low with p about 46 mV above its running value")
+        raise SystemExit("core_check: pe is low with p about 44 mV above its running value")
     low = np.flatnonzero(rising & (pe < edge))
     if not low.size:
         raise SystemExit("core_check: pe does not fall on the shift to 400 nA")

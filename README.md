@@ -101,7 +101,12 @@ sixth cut lay above 1.08 V, and at -40 C, where the trip lies closest to
 1.08 V, with 16 fixed-seed mismatch samples there. In a run of the same commit
 it ended with `SIGNOFF PASS`: VREF 557.1 and 555.7 mV and READY high 37.8 and
 39.0 us after a 10 us ramp to 1.08 V at 27 and -40 C, and VREF 536.1 to
-577.5 mV with READY high in every sample.
+577.5 mV with READY high in every sample. The file now also holds slow MOS with
+every passive fast at 125 C, where VREF stays held at 30.5 mV after a 10 us ramp
+to 1.08 V because dbg_ready's check that core B runs at its own current fails
+there (signoff sim of the rows on the circuit as it stands). Those rows are
+listed in [signoff/pending](signoff/pending), so a run of this file ends with
+`SIGNOFF OPEN`; the attempts to mend it are in the design notes, Ninth cut.
 
 The psrr and noise benches take their operating point from a short transient
 with a 10 us supply ramp, which signoff notes as ngspice's transient fallback
