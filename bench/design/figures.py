@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durabandgap.measure import emit, read
+from durabandgap.measure import band_crossing, emit, read
 
 NETLIST = Path(__file__).resolve().parents[2] / "build" / "netlist" / "dbg_core.spice"
 
@@ -327,9 +327,8 @@ def core_check(folder):
     low = np.flatnonzero(rising & (pe < edge))
     if not low.size:
         raise SystemExit("core_check: pe does not fall on the shift to 400 nA")
-    k = low[0]
-    share = (pe[k - 1] - edge[k - 1]) / (pe[k - 1] - pe[k] - (edge[k - 1] - edge[k]))
-    p_flip = p[k - 1] + share * (p[k] - p[k - 1])
+    # p where pe less its edge crosses zero, between the last sample above and the first below
+    p_flip = band_crossing(p, pe - edge, low[0] - 1, 0.0, 0.0)
     return {"p_run": p[0], "p_flip": p_flip, "margin_mv": (p[0] - p_flip) * 1e3,
             "pe_run": pe[0]}
 
